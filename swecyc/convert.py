@@ -1,0 +1,137 @@
+"""Figures of the convert bench, from the record and the dump that its deck writes."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import measure, vcd
+from .measure import MeasureError
+
+RADIX_BITS = 18
+EIGHT = 8
+RADIX_AGREEMENT = 0.0005
+
+
+def read_record(text):
+    record, levels, references = {}, [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] == "level" and len(words) == 5:
+                levels.append((int(words[1]), float(words[2]), float(words[3]), float(words[4])))
+            elif words[0] == "reference" and len(words) == 4:
+                references.append((words[1], float(words[2]), float(words[3])))
+            elif len(words) == 2:
+                record[words[0]] = float(words[1])
+            else:
+                raise ValueError
+        except ValueError:
+            raise MeasureError(f"record line {number} not understood: {line!r}") from None
+    return record, sorted(levels), references
+
+
+def need(record, *names):
+    missing = [name for name in names if name not in record]
+    if missing:
+        raise MeasureError("record lacks " + ", ".join(missing))
+    return [record[name] for name in names]
+
+
+def frames(signals):
+    """(sample time, trits d(1..12)) of every whole frame: the input is sampled as load falls."""
+    clock = vcd.edges(signals["clk"])
+    found = []
+    for start in vcd.edges(signals["load"]):
+        later = [edge for edge in clock if edge > start]
+        if len(later) < 13:
+            break
+        trits = [measure.trit(vcd.level(signals["dp"], later[k] + 1e-12), vcd.level(signals["dn"], later[k] + 1e-12))
+                 for k in range(1, 13)]
+        found.append((later[0], trits))
+    return found
+
+
+def conversions(signals, levels, calibrated):
+    """(input, sequencer code, trits) of each level, from the first frame sampled inside it after calibration."""
+    valid = [edge for edge in vcd.edges(signals["code_valid"]) if edge > calibrated]
+    frame_list = frames(signals)
+    results = []
+    for index, start, stop, value in levels:
+        inside = [(sample, trits) for sample, trits in frame_list if start < sample < stop and sample > calibrated]
+        if not inside:
+            raise MeasureError(f"level {index} holds no frame sampled after calibration")
+        sample, trits = inside[0]
+        after = [edge for edge in valid if edge > sample]
+        if not after:
+            raise MeasureError(f"level {index} gives no code")
+        results.append((value, vcd.word(signals, "code", 10, after[0] + 1e-9), trits))
+    return results
+
+
+def figures(record_text, dump_text):
+    record, levels, references = read_record(record_text)
+    signals = vcd.read(dump_text)
+    for name in ("clk", "dp", "dn", "load", "code_valid", "cal_done", "cal_error"):
+        if name not in signals:
+            raise MeasureError(f"dump lacks {name}")
+    done = vcd.edges(signals["cal_done"])
+    if not done:
+        raise MeasureError("cal_done never rises")
+    end = signals["clk"][-1][0] + 1e-9
+    if vcd.level(signals["cal_error"], end) != 0:
+        raise MeasureError("cal_error is set")
+    radix = vcd.word(signals, "radix", RADIX_BITS, end) / 2 ** RADIX_BITS
+
+    r1_zero, r2_zero, r1_up, r2_up = need(record, "r1_zero", "r2_zero", "r1_up", "r2_up")
+    dp_zero, dn_zero, dp_up, dn_up = (int(value > 0.5 * record.get("vdd", 1.8))
+                                      for value in need(record, "dp2_zero", "dn2_zero", "dp2_up", "dn2_up"))
+    gain = measure.loop_gain((r1_zero, r2_zero), (r1_up, r2_up), measure.trit(dp_zero, dn_zero), measure.trit(dp_up, dn_up))
+
+    results = conversions(signals, levels, done[0])
+    out = {"radix_x": radix, "radix_g": 1 / radix, "residue_g": gain}
+    for number, (value, code, trits) in enumerate(results, 1):
+        out[f"code{number}"] = code
+        out[f"code{number}_x_half"] = measure.rebuild(trits, 0.5)
+    out["code_mismatches"] = sum(code != measure.rebuild(trits, radix) for _, code, trits in results)
+
+    vdd, supply, bias = need(record, "vdd", "supply_current", "bias_current")
+    out["power_mw"] = measure.power_mw(vdd, supply, bias, [(volts, amperes) for _, volts, amperes in references])
+
+    if len(results) < EIGHT:
+        raise MeasureError(f"{len(results)} levels converted, {EIGHT} needed")
+    eight = results[:EIGHT]
+    out["inl_x_half_lsb"] = measure.best_fit_deviation([value for value, _, _ in eight],
+                                                       [measure.rebuild(trits, 0.5) for _, _, trits in eight])
+    if abs(radix - 1 / gain) > RADIX_AGREEMENT:
+        out["radix_disagreement"] = radix - 1 / gain
+        return out
+    out["inl_lsb"] = measure.best_fit_deviation([value for value, _, _ in eight], [code for _, code, _ in eight])
+    if len(results) > EIGHT + 1:
+        inputs, codes = [value for value, _, _ in eight], [code for _, code, _ in eight]
+        mean_input, mean_code = sum(inputs) / EIGHT, sum(codes) / EIGHT
+        slope = sum((a - mean_input) * (b - mean_code) for a, b in zip(inputs, codes)) / sum((a - mean_input) ** 2 for a in inputs)
+        value, code, _ = results[EIGHT + 1]
+        out["zero_after_overload_lsb"] = abs(code - mean_code - slope * (value - mean_input))
+    return out
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = figures((folder / "convert.record").read_text(), (folder / "convert.vcd").read_text())
+    except (OSError, MeasureError) as error:
+        print(f"convert: no figures: {error}")
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if "inl_lsb" not in result:
+        print(f"convert: no inl_lsb: calibrated x {result['radix_x']:.6f} and 1/G {1 / result['residue_g']:.6f} from the residues differ by more than {RADIX_AGREEMENT}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
