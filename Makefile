@@ -1,16 +1,55 @@
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := swecyc_ota swecyc_cmfb swecyc_caps swecyc_switches swecyc_comparator swecyc_clkgen
-SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
-NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SEQUENCER := build/rtl/swecyc_sequencer.vvp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: netlist
+.PHONY: all netlist rtl venv tb calibrate test pytest signoff clean
+all: netlist rtl
+
 netlist: $(NETLISTS)
 
-# give xschem a private home: it can exit 1 with no netlist when HOME lacks .xschem
+# give xschem a home of its own: it can exit 1 with no netlist when HOME lacks .xschem
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
-	@test -s $@
+	@grep -q '^.subckt $*' $@
+
+rtl: $(SEQUENCER)
+
+$(SEQUENCER): rtl/swecyc_sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+tb: all venv
+	signoff sim signoff/swecyc.toml convert --corner $(CORNER)
+
+calibrate: all venv
+	signoff sim signoff/swecyc.toml calibrate --corner $(CORNER)
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: all venv
+	@for config in $(CONFIGS); do \
+	  signoff run $$config || exit 1; \
+	done
+
+test: all pytest signoff
+
+clean:
+	rm -rf build

@@ -40,56 +40,63 @@ def need(record, *names):
 
 
 def frames(signals):
-    """(sample time, trits d(1..12)) of every whole frame: the input is sampled as load falls."""
-    clock = vcd.edges(signals["clk"])
+    """(sample time, trits d(1..12), edge of the last trit) of every whole frame.
+
+    The input is sampled at the first clock edge after load rises; d(k) is sampled k edges later.
+    """
+    clock = vcd.edges(signals["clk_d"])
     found = []
-    for start in vcd.edges(signals["load"]):
+    for start in vcd.edges(signals["load_d"]):
         later = [edge for edge in clock if edge > start]
         if len(later) < 13:
             break
-        trits = [measure.trit(vcd.level(signals["dp"], later[k] + 1e-12), vcd.level(signals["dn"], later[k] + 1e-12))
+        trits = [measure.trit(vcd.level(signals["dp_d"], later[k] + 1e-12), vcd.level(signals["dn_d"], later[k] + 1e-12))
                  for k in range(1, 13)]
-        found.append((later[0], trits))
+        found.append((later[0], trits, later[12]))
     return found
 
 
 def conversions(signals, levels, calibrated):
     """(input, sequencer code, trits) of each level, from the first frame sampled inside it after calibration."""
-    valid = [edge for edge in vcd.edges(signals["code_valid"]) if edge > calibrated]
+    valid = [edge for edge in vcd.edges(signals["code_valid_d"]) if edge > calibrated]
     frame_list = frames(signals)
     results = []
     for index, start, stop, value in levels:
-        inside = [(sample, trits) for sample, trits in frame_list if start < sample < stop and sample > calibrated]
+        inside = [frame for frame in frame_list if start < frame[0] < stop and frame[0] > calibrated]
         if not inside:
             raise MeasureError(f"level {index} holds no frame sampled after calibration")
-        sample, trits = inside[0]
-        after = [edge for edge in valid if edge > sample]
+        _, trits, last = inside[0]
+        after = [edge for edge in valid if edge >= last]
         if not after:
             raise MeasureError(f"level {index} gives no code")
         results.append((value, vcd.word(signals, "code", 10, after[0] + 1e-9), trits))
     return results
 
 
+def calibration(record, signals):
+    """(cal_done time, calibrated x, G from the held residues); fails without cal_done or with cal_error."""
+    for name in ("clk_d", "dp_d", "dn_d", "load_d", "code_valid_d", "cal_done_d", "cal_error_d"):
+        if name not in signals:
+            raise MeasureError(f"dump lacks {name}")
+    done = vcd.edges(signals["cal_done_d"])
+    if not done:
+        raise MeasureError("cal_done never rises")
+    end = signals["clk_d"][-1][0] + 1e-9
+    if vcd.level(signals["cal_error_d"], end) != 0:
+        raise MeasureError("cal_error is set")
+    radix = vcd.word(signals, "radix", RADIX_BITS, end) / 2 ** RADIX_BITS
+    r1_zero, r2_zero, r1_up, r2_up = need(record, "r1_zero", "r2_zero", "r1_up", "r2_up")
+    vdd = need(record, "vdd")[0]
+    dp_zero, dn_zero, dp_up, dn_up = (int(value > 0.5 * vdd) for value in need(record, "dp2_zero", "dn2_zero", "dp2_up", "dn2_up"))
+    gain = measure.loop_gain((r1_zero, r2_zero), (r1_up, r2_up), measure.trit(dp_zero, dn_zero), measure.trit(dp_up, dn_up))
+    return done[0], radix, gain
+
+
 def figures(record_text, dump_text):
     record, levels, references = read_record(record_text)
     signals = vcd.read(dump_text)
-    for name in ("clk", "dp", "dn", "load", "code_valid", "cal_done", "cal_error"):
-        if name not in signals:
-            raise MeasureError(f"dump lacks {name}")
-    done = vcd.edges(signals["cal_done"])
-    if not done:
-        raise MeasureError("cal_done never rises")
-    end = signals["clk"][-1][0] + 1e-9
-    if vcd.level(signals["cal_error"], end) != 0:
-        raise MeasureError("cal_error is set")
-    radix = vcd.word(signals, "radix", RADIX_BITS, end) / 2 ** RADIX_BITS
-
-    r1_zero, r2_zero, r1_up, r2_up = need(record, "r1_zero", "r2_zero", "r1_up", "r2_up")
-    dp_zero, dn_zero, dp_up, dn_up = (int(value > 0.5 * record.get("vdd", 1.8))
-                                      for value in need(record, "dp2_zero", "dn2_zero", "dp2_up", "dn2_up"))
-    gain = measure.loop_gain((r1_zero, r2_zero), (r1_up, r2_up), measure.trit(dp_zero, dn_zero), measure.trit(dp_up, dn_up))
-
-    results = conversions(signals, levels, done[0])
+    calibrated, radix, gain = calibration(record, signals)
+    results = conversions(signals, levels, calibrated)
     out = {"radix_x": radix, "radix_g": 1 / radix, "residue_g": gain}
     for number, (value, code, trits) in enumerate(results, 1):
         out[f"code{number}"] = code

@@ -72,11 +72,11 @@ def edges(steps, rising=True):
     return found
 
 
-def word(signals, name, width, time):
-    """Unsigned value of name0..name(width-1) just before time."""
+def word(signals, name, width, time, suffix="_d"):
+    """Unsigned value of the bits name0_d .. name(width-1)_d just before time."""
     total = 0
     for bit in range(width):
-        key = f"{name}{bit}"
+        key = f"{name}{bit}{suffix}"
         if key not in signals:
             raise MeasureError(f"no signal {key}")
         state = level(signals[key], time)

@@ -1,0 +1,53 @@
+calibration alone on transistors: the forcing sequence and the radix search
+.include benches/converter.spice
+
+* calibration at +Vref/4 from the start; cal_start is first seen at edge 21, so
+* the forced frames start at edge 25 and cal_done rises at edge 184
+vstart start_source 0 pwl(0 0 'lead + 20.5 * period' 0 'lead + 20.5 * period + edge' {vdd})
+xrstart start_source cal_start sky130_fd_pr__res_generic_po w=0.5 l=10
+
+vinput input_source 0 0.175
+
+.control
+set num_threads=1
+shell ln -sf "$ROOT/build/rtl/swecyc_sequencer.vvp" swecyc_sequencer.vvp
+save v(vdd) v(xdut.outp) v(xdut.outn) v(dp) v(dn) v(force) v(force_up)
+tran 1n 155u 0 5n
+let period = 833.333e-9
+let lead = 50e-9
+let half = period / 2
+let vdd_level = v(vdd)[length(v(vdd)) - 1]
+
+* held residues r(1), r(2) of the two forced conversions, and their d(2)
+meas tran forced_zero when v(force)=0.9 rise=1
+meas tran forced_up when v(force_up)=0.9 rise=1
+let r1_zero_at = forced_zero + period + half - 15n
+let r2_zero_at = forced_zero + 2 * period + half - 15n
+let d2_zero_at = forced_zero + 2 * period - 20n
+let r1_up_at = forced_up + period + half - 15n
+let r2_up_at = forced_up + 2 * period + half - 15n
+let d2_up_at = forced_up + 2 * period - 20n
+meas tran r1_zero find v(xdut.outp,xdut.outn) at=$&r1_zero_at
+meas tran r2_zero find v(xdut.outp,xdut.outn) at=$&r2_zero_at
+meas tran dp2_zero find v(dp) at=$&d2_zero_at
+meas tran dn2_zero find v(dn) at=$&d2_zero_at
+meas tran r1_up find v(xdut.outp,xdut.outn) at=$&r1_up_at
+meas tran r2_up find v(xdut.outp,xdut.outn) at=$&r2_up_at
+meas tran dp2_up find v(dp) at=$&d2_up_at
+meas tran dn2_up find v(dn) at=$&d2_up_at
+
+echo "vdd $&vdd_level" > calibrate.record
+echo "r1_zero $&r1_zero" >> calibrate.record
+echo "r2_zero $&r2_zero" >> calibrate.record
+echo "dp2_zero $&dp2_zero" >> calibrate.record
+echo "dn2_zero $&dn2_zero" >> calibrate.record
+echo "r1_up $&r1_up" >> calibrate.record
+echo "r2_up $&r2_up" >> calibrate.record
+echo "dp2_up $&dp2_up" >> calibrate.record
+echo "dn2_up $&dn2_up" >> calibrate.record
+
+eprvcd clk_d dp_d dn_d load_d code_valid_d cal_done_d cal_error_d
++ radix0_d radix1_d radix2_d radix3_d radix4_d radix5_d radix6_d radix7_d radix8_d
++ radix9_d radix10_d radix11_d radix12_d radix13_d radix14_d radix15_d radix16_d radix17_d > calibrate.vcd
+.endc
+.end

@@ -1,0 +1,106 @@
+calibration, then eight DC conversions on transistors
+.include benches/converter.spice
+
+* calibration at +Vref/4 from the start; cal_start is first seen at edge 21, so
+* the forced frames start at edge 25 and cal_done rises at edge 184
+vstart start_source 0 pwl(0 0 'lead + 20.5 * period' 0 'lead + 20.5 * period + edge' {vdd})
+xrstart start_source cal_start sky130_fd_pr__res_generic_po w=0.5 l=10
+
+* one level a frame from the frame at edge 189; each level starts six clocks
+* before its frame's load and ends six after
+.param change = {lead + 184 * period}
+.param step = {12 * period}
+vinput input_source 0 pwl(0 0.175 change 0.175 'change + edge' -0.6125
++ 'change + step' -0.6125 'change + step + edge' -0.4375
++ 'change + 2 * step' -0.4375 'change + 2 * step + edge' -0.2625
++ 'change + 3 * step' -0.2625 'change + 3 * step + edge' -0.0875
++ 'change + 4 * step' -0.0875 'change + 4 * step + edge' 0.0875
++ 'change + 5 * step' 0.0875 'change + 5 * step + edge' 0.2625
++ 'change + 6 * step' 0.2625 'change + 6 * step + edge' 0.4375
++ 'change + 7 * step' 0.4375 'change + 7 * step + edge' 0.6125
++ 'change + 8 * step' 0.6125 'change + 8 * step + edge' 0.70
++ 'change + 9 * step' 0.70 'change + 9 * step + edge' 0)
+
+.control
+set num_threads=1
+shell ln -sf "$ROOT/build/rtl/swecyc_sequencer.vvp" swecyc_sequencer.vvp
+save v(vdd) v(xdut.outp) v(xdut.outn) v(dp) v(dn) v(force) v(force_up) i(vvdd) i(vvrefp) i(vvcm) i(vvrefn)
+tran 1n 260.1u 0 5n
+let period = 833.333e-9
+let lead = 50e-9
+let half = period / 2
+let vdd_level = v(vdd)[length(v(vdd)) - 1]
+
+* held residues r(1), r(2) of the two forced conversions, and their d(2)
+meas tran forced_zero when v(force)=0.9 rise=1
+meas tran forced_up when v(force_up)=0.9 rise=1
+let r1_zero_at = forced_zero + period + half - 15n
+let r2_zero_at = forced_zero + 2 * period + half - 15n
+let d2_zero_at = forced_zero + 2 * period - 20n
+let r1_up_at = forced_up + period + half - 15n
+let r2_up_at = forced_up + 2 * period + half - 15n
+let d2_up_at = forced_up + 2 * period - 20n
+meas tran r1_zero find v(xdut.outp,xdut.outn) at=$&r1_zero_at
+meas tran r2_zero find v(xdut.outp,xdut.outn) at=$&r2_zero_at
+meas tran dp2_zero find v(dp) at=$&d2_zero_at
+meas tran dn2_zero find v(dn) at=$&d2_zero_at
+meas tran r1_up find v(xdut.outp,xdut.outn) at=$&r1_up_at
+meas tran r2_up find v(xdut.outp,xdut.outn) at=$&r2_up_at
+meas tran dp2_up find v(dp) at=$&d2_up_at
+meas tran dn2_up find v(dn) at=$&d2_up_at
+
+* power over the ten conversion frames, edges 189 to 309
+let power_from = lead + 190 * period
+let power_to = lead + 310 * period
+meas tran supply_avg avg i(vvdd) from=$&power_from to=$&power_to
+meas tran vrefp_avg avg i(vvrefp) from=$&power_from to=$&power_to
+meas tran vcm_avg avg i(vvcm) from=$&power_from to=$&power_to
+meas tran vrefn_avg avg i(vvrefn) from=$&power_from to=$&power_to
+let supply_current = -supply_avg
+let vrefp_delivered = -vrefp_avg
+let vcm_delivered = -vcm_avg
+let vrefn_delivered = -vrefn_avg
+
+echo "vdd $&vdd_level" > convert.record
+echo "bias_current 10e-6" >> convert.record
+echo "supply_current $&supply_current" >> convert.record
+echo "reference vrefp 1.15 $&vrefp_delivered" >> convert.record
+echo "reference vcm 0.80 $&vcm_delivered" >> convert.record
+echo "reference vrefn 0.45 $&vrefn_delivered" >> convert.record
+echo "r1_zero $&r1_zero" >> convert.record
+echo "r2_zero $&r2_zero" >> convert.record
+echo "dp2_zero $&dp2_zero" >> convert.record
+echo "dn2_zero $&dn2_zero" >> convert.record
+echo "r1_up $&r1_up" >> convert.record
+echo "r2_up $&r2_up" >> convert.record
+echo "dp2_up $&dp2_up" >> convert.record
+echo "dn2_up $&dn2_up" >> convert.record
+
+* level windows, clock edges 183 + 12 (k - 1) to 195 + 12 (k - 1)
+let levels = vector(10)
+let levels[0] = -0.6125
+let levels[1] = -0.4375
+let levels[2] = -0.2625
+let levels[3] = -0.0875
+let levels[4] = 0.0875
+let levels[5] = 0.2625
+let levels[6] = 0.4375
+let levels[7] = 0.6125
+let levels[8] = 0.70
+let levels[9] = 0
+let index = 0
+while index < 10
+  let number = index + 1
+  let level_from = lead + (184 + 12 * index) * period + 2n
+  let level_to = level_from + 12 * period
+  let value = levels[index]
+  echo "level $&number $&level_from $&level_to $&value" >> convert.record
+  let index = index + 1
+end
+
+eprvcd clk_d dp_d dn_d load_d code_valid_d cal_done_d cal_error_d
++ code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d code8_d code9_d
++ radix0_d radix1_d radix2_d radix3_d radix4_d radix5_d radix6_d radix7_d radix8_d
++ radix9_d radix10_d radix11_d radix12_d radix13_d radix14_d radix15_d radix16_d radix17_d > convert.vcd
+.endc
+.end

@@ -1,0 +1,55 @@
+input-referred offset of the converter, one mismatch sample
+.include spice/swecyc_adc.spice
+
+.param period = 833.333n
+.param half = {period / 2}
+.param edge = 1n
+.param lead = 50n
+.param frame = {3 * period}
+
+* three-cycle frames: cycle 0 loads, cycle 1 amplifies with d(1) forced to 0, cycle 2 holds r(1)
+vclock clock_source 0 pulse(0 {vdd} lead edge edge 'half - edge' period)
+xrclock clock_source clk sky130_fd_pr__res_generic_po w=1 l=4
+vload load_source 0 pwl(0 0 'lead + edge' 0 'lead + 2 * edge' {vdd}
++ 'lead + period + edge' {vdd} 'lead + period + 2 * edge' 0 frame 0 r=0)
+xrload load_source load sky130_fd_pr__res_generic_po w=0.5 l=10
+vforce force_source 0 pwl(0 0 'lead + period + edge' 0 'lead + period + 2 * edge' {vdd}
++ 'lead + 2 * period + edge' {vdd} 'lead + 2 * period + 2 * edge' 0 frame 0 r=0)
+xrforce force_source force sky130_fd_pr__res_generic_po w=0.5 l=10
+xrforce_up force_up 0 sky130_fd_pr__res_generic_po w=0.5 l=10
+
+* frames 0 to 2 warm up at zero, frame 3 converts zero, frame 4 a 100 mV step for the gain
+.param change = {lead - 200n}
+vinput input_source 0 pwl(0 0 'change + 4 * frame' 0 'change + 4 * frame + edge' 0.1)
+vinp inp_source 0 0.8
+vinn inn_source 0 0.8
+einp inp_drive inp_source input_source 0 0.5
+einn inn_drive inn_source input_source 0 -0.5
+xrinp inp_drive vinp sky130_fd_pr__res_generic_po w=0.5 l=10
+xrinn inn_drive vinn sky130_fd_pr__res_generic_po w=0.5 l=10
+
+.include benches/references.spice
+
+xdut vinp vinn vrefp vcm vrefn ibias clk load force force_up dp dn vdd 0 swecyc_adc
+
+.control
+set num_threads=1
+save v(xdut.outp) v(xdut.outn) v(vinp) v(vinn) v(xdut.p1)
+tran 0.5n 12.6u 0 5n
+* r(1) is held in p1 of cycle 2: p1 rises 3 per frame
+meas tran zero_end when v(xdut.p1)=0.9 fall=12
+meas tran step_end when v(xdut.p1)=0.9 fall=15
+meas tran zero_load when v(xdut.p1)=0.9 rise=11
+meas tran step_load when v(xdut.p1)=0.9 rise=14
+let zero_at = zero_end - 20n
+let step_at = step_end - 20n
+meas tran residue_zero find v(xdut.outp,xdut.outn) at=$&zero_at
+meas tran residue_step find v(xdut.outp,xdut.outn) at=$&step_at
+meas tran input_zero find v(vinp,vinn) at=$&zero_load
+meas tran input_step find v(vinp,vinn) at=$&step_load
+echo "residue_zero $&residue_zero" > offset.record
+echo "residue_step $&residue_step" >> offset.record
+echo "input_zero $&input_zero" >> offset.record
+echo "input_step $&input_step" >> offset.record
+.endc
+.end

@@ -1,0 +1,35 @@
+"""Offset bench figure: r(1) of a zero input with d(1) = 0, over G - 1, in LSB."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import measure
+from .measure import MeasureError
+from .records import read_pairs
+
+
+def figures(text):
+    residue_zero, residue_step, input_zero, input_step = read_pairs(text, ["residue_zero", "residue_step", "input_zero", "input_step"])
+    if abs(input_step - input_zero) < 0.01:
+        raise MeasureError("gain step under 10 mV")
+    gain = (residue_step - residue_zero) / (input_step - input_zero)
+    return {"loop_gain": gain, "offset_signed_lsb": measure.offset_lsb(residue_zero, gain),
+            "offset_lsb": abs(measure.offset_lsb(residue_zero, gain))}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = figures((folder / "offset.record").read_text())
+    except (OSError, MeasureError) as error:
+        print(f"offset: no figures: {error}")
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

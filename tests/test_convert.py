@@ -1,0 +1,153 @@
+import math
+
+import pytest
+
+from swecyc import convert, measure
+from swecyc.measure import MeasureError
+
+PERIOD = 1000e-9
+GAIN = 1.99
+STEP = 0.70
+LEVELS = [-0.6125, -0.4375, -0.2625, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0]
+
+
+def convert_trits(value, count=12, gain=GAIN):
+    residue, trits = value, []
+    for _ in range(count):
+        d = 1 if residue > STEP / 4 else -1 if residue < -STEP / 4 else 0
+        trits.append(d)
+        residue = gain * residue - d * STEP
+    return trits
+
+
+class Dump:
+    """A value change dump of an ideal converter, one level a frame, edges every PERIOD."""
+
+    def __init__(self, radix, levels=LEVELS, error=0, done=True, code_shift=0):
+        self.changes, names = {}, ["clk_d", "dp_d", "dn_d", "load_d", "code_valid_d", "cal_done_d", "cal_error_d"]
+        names += [f"code{bit}_d" for bit in range(10)] + [f"radix{bit}_d" for bit in range(18)]
+        self.names = names
+        for name in names:
+            self.set(name, 0.0, 0)
+        start = 5
+        edges = start + 12 * (len(levels) + 2)
+        for edge in range(edges):
+            self.set("clk_d", edge * PERIOD, 1)
+            self.set("clk_d", (edge + 0.5) * PERIOD, 0)
+        if done:
+            self.set("cal_done_d", 2 * PERIOD, 1)
+        self.set("cal_error_d", 2 * PERIOD, error)
+        word = round(radix * 2 ** 18)
+        for bit in range(18):
+            self.set(f"radix{bit}_d", 2 * PERIOD, (word >> bit) & 1)
+        self.levels = []
+        for number, value in enumerate(levels):
+            frame = start + 12 * number
+            self.levels.append((number + 1, (frame - 6) * PERIOD, (frame + 6) * PERIOD, value))
+            self.set("load_d", frame * PERIOD + 1e-9, 1)
+            self.set("load_d", (frame + 1) * PERIOD + 1e-9, 0)
+            trits = convert_trits(value)
+            for k, d in enumerate(trits, 1):
+                when = (frame + k + 0.9) * PERIOD
+                self.set("dp_d", when, int(d == 1))
+                self.set("dn_d", when, int(d >= 0))
+            code = min(1023, max(0, measure.rebuild(trits, radix) + code_shift))
+            valid = (frame + 13) * PERIOD + 1e-9
+            for bit in range(10):
+                self.set(f"code{bit}_d", valid, (code >> bit) & 1)
+            self.set("code_valid_d", valid, 1)
+            self.set("code_valid_d", valid + PERIOD, 0)
+
+    def set(self, name, time, value):
+        self.changes.setdefault(round(time * 1e12), []).append((name, value))
+
+    def text(self):
+        codes = {name: chr(33 + index) for index, name in enumerate(self.names)}
+        lines = ["$timescale 1 ps $end"] + [f"$var wire 1 {codes[name]} {name} $end" for name in self.names]
+        lines += ["$enddefinitions $end"]
+        for time in sorted(self.changes):
+            lines.append(f"#{time}")
+            lines += [f"{value}{codes[name]}" for name, value in self.changes[time]]
+        return "\n".join(lines) + "\n"
+
+
+def record(levels, gain=GAIN):
+    offset, vin = 1e-3, 0.175
+    r1_zero, r1_up = gain * vin + offset, gain * vin - STEP + offset
+    d2_zero, d2_up = convert_trits(r1_zero, 1)[0], convert_trits(r1_up, 1)[0]
+    lines = ["vdd 1.8", "bias_current 10e-6", "supply_current 200e-6", "reference vrefp 1.15 1e-6",
+             "reference vcm 0.80 0", "reference vrefn 0.45 -1e-6",
+             f"r1_zero {r1_zero}", f"r2_zero {gain * r1_zero - d2_zero * STEP + offset}",
+             f"dp2_zero {1.8 * (d2_zero == 1)}", f"dn2_zero {1.8 * (d2_zero >= 0)}",
+             f"r1_up {r1_up}", f"r2_up {gain * r1_up - d2_up * STEP + offset}",
+             f"dp2_up {1.8 * (d2_up == 1)}", f"dn2_up {1.8 * (d2_up >= 0)}"]
+    lines += [f"level {number} {start} {stop} {value}" for number, start, stop, value in levels]
+    return "\n".join(lines) + "\n"
+
+
+def run(radix=1 / GAIN, **options):
+    dump = Dump(radix, **options)
+    return convert.figures(record(dump.levels), dump.text())
+
+
+def test_calibrated_converter_is_linear():
+    result = run()
+    assert result["residue_g"] == pytest.approx(GAIN, abs=1e-6)
+    assert result["radix_g"] == pytest.approx(GAIN, abs=1e-4)
+    assert result["inl_lsb"] < 1.0
+    assert result["code_mismatches"] == 0
+    assert result["power_mw"] == pytest.approx(1.8 * 210e-3 + 1.15e-3 - 0.45e-3, abs=1e-6)
+    assert result["code1"] == measure.rebuild(convert_trits(LEVELS[0]), 1 / GAIN)
+    assert result["zero_after_overload_lsb"] < 1.0
+
+
+def test_codes_rebuilt_at_half_bow():
+    result = run()
+    assert result["code8_x_half"] != result["code8"]
+    assert result["inl_x_half_lsb"] > result["inl_lsb"]
+
+
+def test_wrong_radix_prints_no_inl():
+    result = run(radix=0.5)
+    assert "inl_lsb" not in result
+    assert result["radix_disagreement"] == pytest.approx(0.5 - 1 / GAIN, abs=1e-5)
+
+
+def test_no_cal_done_fails():
+    with pytest.raises(MeasureError, match="cal_done"):
+        run(done=False)
+
+
+def test_cal_error_fails():
+    with pytest.raises(MeasureError, match="cal_error"):
+        run(error=1)
+
+
+def test_sequencer_code_mismatch_is_counted():
+    clipped = sum(measure.rebuild(convert_trits(value), 1 / GAIN) + 3 > 1023 for value in LEVELS)
+    assert run(code_shift=3)["code_mismatches"] == len(LEVELS) - clipped
+
+
+def test_garbled_dump_fails():
+    dump = Dump(1 / GAIN)
+    text = dump.text().replace("#", "@", 3)
+    with pytest.raises(MeasureError):
+        convert.figures(record(dump.levels), text)
+
+
+def test_missing_record_line_fails():
+    dump = Dump(1 / GAIN)
+    text = "\n".join(line for line in record(dump.levels).splitlines() if not line.startswith("r2_up"))
+    with pytest.raises(MeasureError, match="r2_up"):
+        convert.figures(text, dump.text())
+
+
+def test_level_without_frame_fails():
+    dump = Dump(1 / GAIN)
+    levels = list(dump.levels) + [(11, 1.0, 1.1, 0.1)]
+    with pytest.raises(MeasureError, match="level 11"):
+        convert.figures(record(levels), dump.text())
+
+
+def test_main_without_files_fails(tmp_path):
+    assert convert.main([str(tmp_path)]) == 1
