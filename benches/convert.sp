@@ -30,6 +30,7 @@ let period = 833.333e-9
 let lead = 50e-9
 let half = period / 2
 let vdd_level = v(vdd)[length(v(vdd)) - 1]
+let residue = v(xdut.outp) - v(xdut.outn)
 
 * held residues r(1), r(2) of the two forced conversions, and their d(2)
 meas tran forced_zero when v(force)=0.9 rise=1
@@ -40,12 +41,12 @@ let d2_zero_at = forced_zero + 2 * period - 20n
 let r1_up_at = forced_up + period + half - 15n
 let r2_up_at = forced_up + 2 * period + half - 15n
 let d2_up_at = forced_up + 2 * period - 20n
-meas tran r1_zero find v(xdut.outp,xdut.outn) at=$&r1_zero_at
-meas tran r2_zero find v(xdut.outp,xdut.outn) at=$&r2_zero_at
+meas tran r1_zero find residue at=$&r1_zero_at
+meas tran r2_zero find residue at=$&r2_zero_at
 meas tran dp2_zero find v(dp) at=$&d2_zero_at
 meas tran dn2_zero find v(dn) at=$&d2_zero_at
-meas tran r1_up find v(xdut.outp,xdut.outn) at=$&r1_up_at
-meas tran r2_up find v(xdut.outp,xdut.outn) at=$&r2_up_at
+meas tran r1_up find residue at=$&r1_up_at
+meas tran r2_up find residue at=$&r2_up_at
 meas tran dp2_up find v(dp) at=$&d2_up_at
 meas tran dn2_up find v(dn) at=$&d2_up_at
 

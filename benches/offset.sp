@@ -36,17 +36,26 @@ xdut vinp vinn vrefp vcm vrefn ibias clk load force force_up dp dn vdd 0 swecyc_
 set num_threads=1
 save v(xdut.outp) v(xdut.outn) v(vinp) v(vinn) v(xdut.p1)
 tran 0.5n 12.6u 0 5n
-* r(1) is held in p1 of cycle 2: p1 rises 3 per frame
-meas tran zero_end when v(xdut.p1)=0.9 fall=12
-meas tran step_end when v(xdut.p1)=0.9 fall=15
-meas tran zero_load when v(xdut.p1)=0.9 rise=11
-meas tran step_load when v(xdut.p1)=0.9 rise=14
+let residue = v(xdut.outp) - v(xdut.outn)
+let input = v(vinp) - v(vinn)
+* frame 3 starts at lead + 9 period; count edges from its cycle 0 p2, since a
+* start-up glitch on p1 can add an edge during the supply ramp
+let period = 833.333e-9
+let lead = 50e-9
+let zero_frame = lead + 9.75 * period
+let step_frame = lead + 12.75 * period
+meas tran zero_load when v(xdut.p1)=0.9 rise=1 td=$&zero_frame
+meas tran step_load when v(xdut.p1)=0.9 rise=1 td=$&step_frame
+let zero_hold = zero_load + 0.75 * period
+let step_hold = step_load + 0.75 * period
+meas tran zero_end when v(xdut.p1)=0.9 fall=1 td=$&zero_hold
+meas tran step_end when v(xdut.p1)=0.9 fall=1 td=$&step_hold
 let zero_at = zero_end - 20n
 let step_at = step_end - 20n
-meas tran residue_zero find v(xdut.outp,xdut.outn) at=$&zero_at
-meas tran residue_step find v(xdut.outp,xdut.outn) at=$&step_at
-meas tran input_zero find v(vinp,vinn) at=$&zero_load
-meas tran input_step find v(vinp,vinn) at=$&step_load
+meas tran residue_zero find residue at=$&zero_at
+meas tran residue_step find residue at=$&step_at
+meas tran input_zero find input at=$&zero_load
+meas tran input_step find input at=$&step_load
 echo "residue_zero $&residue_zero" > offset.record
 echo "residue_step $&residue_step" >> offset.record
 echo "input_zero $&input_zero" >> offset.record

@@ -48,20 +48,26 @@ xdut vinp vinn vrefp vcm vrefn ibias clk load force force_up dp dn vdd 0 swecyc_
 set num_threads=1
 save v(xdut.outp) v(xdut.outn) v(xdut.p1) v(xdut.p2)
 tran 0.5n 46u 0 5n
+let residue = v(xdut.outp) - v(xdut.outn)
+let period = 833.333e-9
+let lead = 50e-9
+let frame = 2 * period + 4e-6
 let worst = 0
 let frame_index = 1
 while frame_index <= 6
-  let rise = 3 * frame_index + 5
-  meas tran hold_start when v(xdut.p1)=0.9 rise=$&rise
-  meas tran amplify_start when v(xdut.p2)=0.9 rise=$&rise
+  * case n is frame n + 1; its cycle 1 starts one period into the frame
+  let cycle_one = lead + (frame_index + 1) * frame + 0.75 * period
+  let long_hold = cycle_one + 1u
+  meas tran hold_start when v(xdut.p1)=0.9 rise=1 td=$&cycle_one
+  meas tran amplify_start when v(xdut.p2)=0.9 rise=1 td=$&long_hold
   let hold_at = hold_start + 330n
   let hold_end = amplify_start - 20n
   let amplify_at = amplify_start + 330n
   let amplify_end = amplify_start + 1.99u
-  meas tran hold_early find v(xdut.outp,xdut.outn) at=$&hold_at
-  meas tran hold_final find v(xdut.outp,xdut.outn) at=$&hold_end
-  meas tran amplify_early find v(xdut.outp,xdut.outn) at=$&amplify_at
-  meas tran amplify_final find v(xdut.outp,xdut.outn) at=$&amplify_end
+  meas tran hold_early find residue at=$&hold_at
+  meas tran hold_final find residue at=$&hold_end
+  meas tran amplify_early find residue at=$&amplify_at
+  meas tran amplify_final find residue at=$&amplify_end
   let hold_error = abs(hold_early - hold_final) * 1000
   let amplify_error = abs(amplify_early - amplify_final) * 1000
   echo "case $&frame_index held $&hold_final V error $&hold_error mV, amplified $&amplify_final V error $&amplify_error mV"
