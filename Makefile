@@ -35,11 +35,15 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
+RUNS := build/signoff/swecyc.sim
+
 tb: all venv
 	signoff sim signoff/swecyc.toml convert --corner $(CORNER)
+	@cat $(RUNS).convert/spec/convert/$(CORNER)/post.log
 
 calibrate: all venv
 	signoff sim signoff/swecyc.toml calibrate --corner $(CORNER)
+	@cat $(RUNS).calibrate/spec/calibrate/$(CORNER)/post.log
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -6,7 +6,9 @@ calibration alone on transistors: the forcing sequence and the radix search
 vstart start_source 0 pwl(0 0 'lead + 20.5 * period' 0 'lead + 20.5 * period + edge' {vdd})
 xrstart start_source cal_start sky130_fd_pr__res_generic_po w=0.5 l=10
 
-vinput input_source 0 0.175
+* +Vref/4; the review's check moves it by 20 mV either way
+.param calibration_input = 0.175
+vinput input_source 0 {calibration_input}
 
 .control
 set num_threads=1

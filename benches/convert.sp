@@ -96,6 +96,10 @@ while index < 10
   let level_to = level_from + 12 * period
   let value = levels[index]
   echo "level $&number $&level_from $&level_to $&value" >> convert.record
+  * the input as held in p1 of the frame's cycle 1
+  let held_at = lead + (191 + 12 * index) * period + half - 15n
+  meas tran held find residue at=$&held_at
+  echo "held $&number $&held" >> convert.record
   let index = index + 1
 end
 

@@ -25,10 +25,11 @@ xswitches_a vin_p vin_n outp_a outn_a amp_inp_a amp_inn_a xp_a xn_a csp_a csn_a 
 xcomparator_up_a outp_a outn_a vrefp vrefn 0 q_up_a vdd 0 swecyc_comparator
 xcomparator_down_a outp_a outn_a vrefn vrefp 0 q_down_a vdd 0 swecyc_comparator
 
-* the control latches are closed in p2: start them at load = force = force_up = 0
-.nodeset v(xswitches_a.load_node)=0 v(xswitches_a.load_held_b)={vdd} v(xswitches_a.load_held)=0
-.nodeset v(xswitches_a.force_node)=0 v(xswitches_a.force_held_b)={vdd} v(xswitches_a.force_held)=0
-.nodeset v(xswitches_a.force_up_node)=0 v(xswitches_a.force_up_held_b)={vdd} v(xswitches_a.force_up_held)=0
+* the control latches are closed in p2 and bistable at DC: their storage nodes are held
+* at load = force = force_up = 0, a state in which these sources carry no current
+vlatch_load xswitches_a.load_node 0 0
+vlatch_force xswitches_a.force_node 0 0
+vlatch_force_up xswitches_a.force_up_node 0 0
 
 * hold (p1)
 ibias_h 0 ibias_h 10u
@@ -66,9 +67,6 @@ vhold_a hold_a 0 0.63
 vhold_h hold_h 0 0.63
 xrholdc_a hold_a cmfb_a 0 sky130_fd_pr__res_high_po_0p35 l=3000
 xrholdc_h hold_h cmfb_h 0 sky130_fd_pr__res_high_po_0p35 l=3000
-
-* more Newton steps before gmin stepping, which loses the latch nodesets
-.option itl1=1000
 
 .control
 set num_threads=1
@@ -127,7 +125,8 @@ let cmfb_h_mv = (v(cmfb_h) - v(vbcm_h)) * 1000
 echo "operating point: inputs off vcmi by $&input_mv mV, output common mode off vcm by $&common_mv mV"
 echo "cmfb - vbcm: amplify $&cmfb_a_mv mV, hold $&cmfb_h_mv mV"
 let latch_level = max(v(xswitches_a.load_held), max(v(xswitches_a.force_held), v(xswitches_a.force_up_held)))
-echo "amplify control latches at $&latch_level V"
+let latch_na = max(abs(i(vlatch_load)), max(abs(i(vlatch_force)), abs(i(vlatch_force_up)))) * 1e9
+echo "amplify control latches at $&latch_level V, holding sources $&latch_na nA"
 set refuse = 0
 if latch_level > v(vdd) / 2
   set refuse = 1

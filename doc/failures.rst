@@ -3,3 +3,55 @@ Design failures
 
 Each entry gives what failed, its cause, its fix and the run that showed it.
 
+Comparator threshold shrank by a tenth
+--------------------------------------
+
+The +Vref/4 threshold came out at 157 mV and the -Vref/4 one at -162 mV at ss.
+When the strobe rises, the tail node drops and couples through the threshold
+pair's gates onto the ladder taps, which sit at about 82 kOhm with a few fF.
+Each tap now carries a 1 pF MIM capacitor. Shown by the comparator bench at ss.
+
+Comparator reset kickback was sampled by Ch
+-------------------------------------------
+
+The strobe fell 0.2 to 0.45 ns after clk rose, 1.3 to 3.5 ns before p2e, so
+the input pair's channel charge kicked the OTA outputs (11 mV differential at
+0.6 V input with a 4/1 pair, not linear in the input) while Ch still sampled
+them. The pair was cut to 2/0.5 (2.8 mV), and the strobe now falls when p2
+falls, after Ch has sampled. Shown by a kickback run at tt and the comparator
+bench's mismatch samples.
+
+Thin non-overlap at ff_cold
+---------------------------
+
+The first clock generator left 2.28 ns between phases at ff_cold against the
+2 ns floor. A larger MIM load on the gap delay gives 2.4 ns. Shown by the
+clkgen bench at ff_cold.
+
+Sequencer image path lowercased
+-------------------------------
+
+ngspice lowercases the ``sim_args`` of d_cosim, so a path to the Icarus image
+with capital letters was not found, and the run hung without an error. The
+convert and calibrate decks now link the image into their own run folder
+under a lower-case name before the transient. Shown by a d_cosim run from a
+folder named with capitals.
+
+Offset bench counted a start-up edge
+------------------------------------
+
+In 12 of 20 mismatch samples the offset bench read a loop gain of 1.0. The
+clock generator can give a p1 pulse during the supply ramp, so counting p1
+edges from zero picked the wrong cycle. The bench now counts edges from a
+time inside the frame it measures. Shown by the offset bench at tt, 20
+samples.
+
+Convert run three times too slow
+--------------------------------
+
+The first calibrate run took 9 s of CPU time for each microsecond simulated,
+so the 260 us convert run would have taken 40 minutes. The d_cosim bridges cut
+ngspice's truncation tolerance from 7 to 1, and the configuration also set
+reltol to 1e-4. Restoring both defaults (xtrtol=7) brought a 5 us stretch from
+46 s to 11 s, and the calibrated radix still agreed with the residues within
+3e-6. Shown by the calibrate bench at tt.

@@ -13,7 +13,7 @@ RADIX_AGREEMENT = 0.0005
 
 
 def read_record(text):
-    record, levels, references = {}, [], []
+    record, levels, references, held = {}, [], [], {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
@@ -21,6 +21,8 @@ def read_record(text):
         try:
             if words[0] == "level" and len(words) == 5:
                 levels.append((int(words[1]), float(words[2]), float(words[3]), float(words[4])))
+            elif words[0] == "held" and len(words) == 3:
+                held[int(words[1])] = float(words[2])
             elif words[0] == "reference" and len(words) == 4:
                 references.append((words[1], float(words[2]), float(words[3])))
             elif len(words) == 2:
@@ -29,6 +31,7 @@ def read_record(text):
                 raise ValueError
         except ValueError:
             raise MeasureError(f"record line {number} not understood: {line!r}") from None
+    record["held"] = held
     return record, sorted(levels), references
 
 
@@ -106,6 +109,10 @@ def figures(record_text, dump_text):
     vdd, supply, bias = need(record, "vdd", "supply_current", "bias_current")
     out["power_mw"] = measure.power_mw(vdd, supply, bias, [(volts, amperes) for _, volts, amperes in references])
 
+    held = record["held"]
+    if any(index not in held for index, _, _, _ in levels[:EIGHT]):
+        raise MeasureError("record lacks the held input of a level")
+    out["held_input_error_mv"] = 1e3 * max(abs(held[index] - value) for index, _, _, value in levels[:EIGHT])
     if len(results) < EIGHT:
         raise MeasureError(f"{len(results)} levels converted, {EIGHT} needed")
     eight = results[:EIGHT]

@@ -82,6 +82,7 @@ def record(levels, gain=GAIN):
              f"r1_up {r1_up}", f"r2_up {gain * r1_up - d2_up * STEP + offset}",
              f"dp2_up {1.8 * (d2_up == 1)}", f"dn2_up {1.8 * (d2_up >= 0)}"]
     lines += [f"level {number} {start} {stop} {value}" for number, start, stop, value in levels]
+    lines += [f"held {number} {value + 2e-4 * (number == 3)}" for number, _, _, value in levels]
     return "\n".join(lines) + "\n"
 
 
@@ -99,6 +100,7 @@ def test_calibrated_converter_is_linear():
     assert result["power_mw"] == pytest.approx(1.8 * 210e-3 + 1.15e-3 - 0.45e-3, abs=1e-6)
     assert result["code1"] == measure.rebuild(convert_trits(LEVELS[0]), 1 / GAIN)
     assert result["zero_after_overload_lsb"] < 1.0
+    assert result["held_input_error_mv"] == pytest.approx(0.2, abs=1e-6)
 
 
 def test_codes_rebuilt_at_half_bow():
