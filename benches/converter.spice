@@ -29,7 +29,8 @@ xdut vinp vinn vrefp vcm vrefn ibias clk load force force_up dp dn vdd 0 swecyc_
 * sequencer under d_cosim; its outputs reach the converter through 500 ohm
 ainputs [clk rst_n cal_start 0 0 cal_pairs1 cal_pairs0 dp dn]
 + [clk_d rst_n_d cal_start_d pairs3_d pairs2_d pairs1_d pairs0_d dp_d dn_d] to_digital
-.model to_digital adc_bridge in_low='0.5 * vdd - 0.01' in_high='0.5 * vdd + 0.01' rise_delay=1p fall_delay=1p
+* one threshold: a band between two would pass X, which Verilog takes as a clock edge
+.model to_digital adc_bridge in_low='0.5 * vdd' in_high='0.5 * vdd' rise_delay=1p fall_delay=1p
 asequencer [clk_d rst_n_d cal_start_d pairs3_d pairs2_d pairs1_d pairs0_d dp_d dn_d]
 + [load_d force_d force_up_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + code_valid_d radix17_d radix16_d radix15_d radix14_d radix13_d radix12_d radix11_d radix10_d radix9_d

@@ -55,3 +55,13 @@ ngspice's truncation tolerance from 7 to 1, and the configuration also set
 reltol to 1e-4. Restoring both defaults (xtrtol=7) brought a 5 us stretch from
 46 s to 11 s, and the calibrated radix still agreed with the residues within
 3e-6. Shown by the calibrate bench at tt.
+
+Sequencer counted extra clock edges
+-----------------------------------
+
+At ff and ss_hot some frames were eleven clocks long, and the codes were off
+by up to 128. The clock's analog-to-digital bridge had a 20 mV band between
+its thresholds, inside which it passes the unknown state X. When a time point
+fell inside the band, the sequencer saw 0 to X and X to 1 as two rising edges.
+The bridges now have one threshold at vdd/2. Shown by the convert bench at ff
+and ss_hot (73.6 and 111 LSB from the line before the fix).
