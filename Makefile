@@ -10,7 +10,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist rtl venv tb calibrate test pytest signoff clean
+.PHONY: all netlist rtl venv tb calibrate review-timing test pytest signoff clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -44,6 +44,15 @@ tb: all venv
 calibrate: all venv
 	signoff sim signoff/swecyc.toml calibrate --corner $(CORNER)
 	@cat $(RUNS).calibrate/spec/calibrate/$(CORNER)/post.log
+
+# design review finding 1, outside CI: sequencer output delay 0 and 2 ns at the
+# corners of the shortest and longest non-overlap, and the calibration input moved
+# by 20 mV either way
+review-timing: all venv
+	for corner in ss ff_cold; do \
+	  signoff sim signoff/swecyc.toml convert --corner $$corner --at sequencer_delay=1e-12,2e-9 || exit 1; \
+	done
+	signoff sim signoff/swecyc.toml calibrate --corner tt --at calibration_input=0.155,0.195
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

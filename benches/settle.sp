@@ -21,14 +21,14 @@ vload load_source 0 pwl(0 0 'lead + edge' 0 'lead + 2 * edge' {vdd}
 + 'lead + period + edge' {vdd} 'lead + period + 2 * edge' 0 frame 0 r=0)
 xrload load_source load sky130_fd_pr__res_generic_po w=0.5 l=10
 
-* frames 0 and 1 warm up at zero; then full scale both signs, decisions both signs,
+* frames 0 and 1 warm up at zero; then full scale both signs, d = +1 and -1 well past the thresholds,
 * d = 0 just below +Vref/4, and a residue near zero
 .param change = {lead - 200n}
 vinput input_source 0 pwl(0 0 'change + 2 * frame' 0 'change + 2 * frame + edge' 0.70
 + 'change + 3 * frame' 0.70 'change + 3 * frame + edge' -0.70
-+ 'change + 4 * frame' -0.70 'change + 4 * frame + edge' 0.18
-+ 'change + 5 * frame' 0.18 'change + 5 * frame + edge' -0.18
-+ 'change + 6 * frame' -0.18 'change + 6 * frame + edge' 0.17
++ 'change + 4 * frame' -0.70 'change + 4 * frame + edge' 0.22
++ 'change + 5 * frame' 0.22 'change + 5 * frame + edge' -0.22
++ 'change + 6 * frame' -0.22 'change + 6 * frame + edge' 0.17
 + 'change + 7 * frame' 0.17 'change + 7 * frame + edge' 0.001)
 vinp inp_source 0 0.8
 vinn inn_source 0 0.8
@@ -61,9 +61,10 @@ while frame_index <= 6
   meas tran hold_start when v(xdut.p1)=0.9 rise=1 td=$&cycle_one
   meas tran amplify_start when v(xdut.p2)=0.9 rise=1 td=$&long_hold
   let hold_at = hold_start + 330n
-  let hold_end = amplify_start - 20n
+  * final values about 100 ns before each long phase ends, clear of the next edge
+  let hold_end = hold_start + 1.9u
   let amplify_at = amplify_start + 330n
-  let amplify_end = amplify_start + 1.99u
+  let amplify_end = amplify_start + 1.9u
   meas tran hold_early find residue at=$&hold_at
   meas tran hold_final find residue at=$&hold_end
   meas tran amplify_early find residue at=$&amplify_at

@@ -65,3 +65,12 @@ its thresholds, inside which it passes the unknown state X. When a time point
 fell inside the band, the sequencer saw 0 to X and X to 1 as two rising edges.
 The bridges now have one threshold at vdd/2. Shown by the convert bench at ff
 and ss_hot (73.6 and 111 LSB from the line before the fix).
+
+Settle bench read its final value after the phase
+-------------------------------------------------
+
+The settle bench first read 0.548 mV at ss_hot for a d = -1 amplify step. Its
+final value was taken 1.99 us after p2 rose, but the long phase ends 2 us after
+the clock edge and p2 rises 15 ns after it, so the reading fell past the end of
+p2. The true error at 330 ns was 0.008 mV. Final values are now read 1.9 us
+into each long phase. Shown by the settle bench at ss_hot.
