@@ -25,8 +25,9 @@ First review
        0.1 ns puts about 85 LSB on the held input.
      - serious
      - Latches in swecyc_switches, transparent only while p1 is high.
-     - Pending: convert at ss and ff_cold with the sequencer's output delay
-       at 0 and 2 ns.
+     - ``make review-timing``, outside CI: convert at ss and ff_cold with the
+       sequencer's output delay at 0 and 2 ns, and calibrate at tt with the
+       input 20 mV either side of +Vref/4. Results below; two are open.
    * - 2
      - An offset bench of one load and hold reads a quarter of the
        converter's offset (2.2 LSB where the converter has 8.8 LSB).
@@ -49,15 +50,16 @@ First review
      - serious
      - nfet_01v8 input pair at vcmi = vrefp, 50 mV saturation margin on every
        device.
-     - The ota_op bench at ss and ss_hot.
+     - The ota_op bench and the ota_headroom row at every corner (79.6 mV
+       at ss, 76.3 mV at ss_hot).
    * - 5
      - A 2/0.15 nfet_01v8 passes 0.8 V with 55 kOhm at ss, a 40 ns time
        constant on Cs.
      - serious
      - LVT switches sized for R_on C of at most 4 ns at ss in the 0.6 to
        1.0 V band.
-     - The settle bench's d = 0 and near-zero cases; the switches bench at ss
-       and ss_hot.
+     - The settle bench's d = 0 and near-zero cases; the switches bench and
+       the switch_time_constant row (3.22 ns at ss, 3.32 ns at ss_hot).
    * - 6
      - With 125 fF units the noise is 0.34 to 0.42 mV rms at 85 C, leaving the
        57 dB row under 1 dB of margin.
@@ -151,3 +153,53 @@ its references exchanged, so ``dn`` is high when the residue is above -Vref/4.
    * - 1
      - 0
      - 0 (sound comparators never give it)
+
+Review runs
+-----------
+
+``make review-timing`` on the schematic, 2026-12-20. The sequencer's output
+delay is the d_cosim delay: 1 ps stands for 0 ns, because d_cosim refuses zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Held input error
+     - Radix G (calibrated, from residues)
+     - Line fit
+   * - convert, ss, 0 ns
+     - 0.28 mV
+     - 2.0012, 2.0012
+     - 0.00 LSB
+   * - convert, ss, 2 ns
+     - 0.36 mV
+     - 1.9928, 1.9929
+     - 1.07 LSB
+   * - convert, ff_cold, 0 ns
+     - see note
+     - r(1) of d(1) = +1: -0.34826 V
+     - 0.58 LSB
+   * - convert, ff_cold, 2 ns
+     - see note
+     - r(1) of d(1) = +1: -0.34707 V
+     - 0.43 LSB
+   * - calibrate, tt, +155 mV
+     -
+     - 1.9986, 1.9987
+     -
+   * - calibrate, tt, +195 mV
+     -
+     - 1.9980, 1.9980
+     -
+
+The held input stays within 0.5 mV of the input at both delays, so the
+control latches protect the input sample. The forced conversions do not yet
+meet the review's target: at ss a 2 ns delay moves r(1) of the d(1) = 0
+conversion by 3 mV and the radix by 0.008, and at tt the calibrated x moves
+by up to 5.4e-4 between the inputs +155, +175 and +195 mV against the 1e-4
+asked. Both stand in the pending list. The held input at +Vref/4 lies on the
++Vref/4 threshold, so the comparator that is strobed in the forced cycle is
+near metastability. In the ss run at 2 ns it decided 0 where the run at 0 ns
+decided 1, and r(1) came out at 0.3473 V against 0.3502 V with the same held
+input (0.1750 V) and the same forced selection of vcm, so the comparator's
+state moves r(1) although d(1) is forced. The mechanism has not been found.
