@@ -5,27 +5,28 @@ from .measure import MeasureError
 SCALE = {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}
 
 
+def section(tokens):
+    """Words up to the next $end."""
+    words = []
+    for word in tokens:
+        if word == "$end":
+            return words
+        words.append(word)
+    raise MeasureError("section without $end")
+
+
 def read(text):
     codes, signals, unit, time, body = {}, {}, None, 0.0, False
     tokens = iter(text.split())
     for token in tokens:
         if token == "$timescale":
-            words = []
-            for word in tokens:
-                if word == "$end":
-                    break
-                words.append(word)
-            spec = "".join(words)
+            spec = "".join(section(tokens))
             number = spec.rstrip("fpnums")
             if spec[len(number):] not in SCALE or not number.isdigit():
                 raise MeasureError(f"timescale {spec!r} not understood")
             unit = int(number) * SCALE[spec[len(number):]]
         elif token == "$var":
-            words = []
-            for word in tokens:
-                if word == "$end":
-                    break
-                words.append(word)
+            words = section(tokens)
             if len(words) < 4 or words[1] != "1":
                 raise MeasureError(f"only scalar wires are read: {' '.join(words)}")
             codes[words[2]] = words[3]
