@@ -157,8 +157,10 @@ its references exchanged, so ``dn`` is high when the residue is above -Vref/4.
 Review runs
 -----------
 
-``make review-timing`` on the schematic, 2026-12-20. The sequencer's output
-delay is the d_cosim delay: 1 ps stands for 0 ns, because d_cosim refuses zero.
+``make review-timing`` on the schematic, 2026-12-20, after the switch from ha
+to the OTA input was moved to p1e (see Design failures, "Comparator kick
+carried into the amplify phase"). The sequencer's output delay is the d_cosim
+delay: 1 ps stands for 0 ns, because d_cosim refuses zero.
 
 .. list-table::
    :header-rows: 1
@@ -168,38 +170,29 @@ delay is the d_cosim delay: 1 ps stands for 0 ns, because d_cosim refuses zero.
      - Radix G (calibrated, from residues)
      - Line fit
    * - convert, ss, 0 ns
-     - 0.28 mV
-     - 2.0012, 2.0012
-     - 0.00 LSB
+     - 0.25 mV
+     - 1.99759, 1.99756
+     - 0.46 LSB
    * - convert, ss, 2 ns
-     - 0.36 mV
-     - 1.9928, 1.9929
-     - 1.07 LSB
-   * - convert, ff_cold, 0 ns
-     - see note
-     - r(1) of d(1) = +1: -0.34826 V
-     - 0.58 LSB
-   * - convert, ff_cold, 2 ns
-     - see note
-     - r(1) of d(1) = +1: -0.34707 V
-     - 0.43 LSB
+     - 0.39 mV
+     - 1.99895, 1.99893
+     - 0.00 LSB
    * - calibrate, tt, +155 mV
      -
-     - 1.9986, 1.9987
+     - 1.99878, 1.99875
+     -
+   * - calibrate, tt, +175 mV
+     -
+     - 1.99931, 1.99933
      -
    * - calibrate, tt, +195 mV
      -
-     - 1.9980, 1.9980
+     - 1.99870, 1.99869
      -
 
 The held input stays within 0.5 mV of the input at both delays, so the
-control latches protect the input sample. The forced conversions do not yet
-meet the review's target: at ss a 2 ns delay moves r(1) of the d(1) = 0
-conversion by 3 mV and the radix by 0.008, and at tt the calibrated x moves
-by up to 5.4e-4 between the inputs +155, +175 and +195 mV against the 1e-4
-asked. Both stand in the pending list. The held input at +Vref/4 lies on the
-+Vref/4 threshold, so the comparator that is strobed in the forced cycle is
-near metastability. In the ss run at 2 ns it decided 0 where the run at 0 ns
-decided 1, and r(1) came out at 0.3473 V against 0.3502 V with the same held
-input (0.1750 V) and the same forced selection of vcm, so the comparator's
-state moves r(1) although d(1) is forced. The mechanism has not been found.
+control latches protect the input sample. The radix does not yet meet the
+review's target of 1e-4: the 2 ns delay moves x by 3.4e-4 at ss, and the
+three calibration inputs spread x by 1.5e-4 at tt. Both stand in the pending
+list. Before the fix the same runs moved x by 2.1e-3 and 5.4e-4. ff_cold was
+run before the fix only (line fit 0.58 and 0.43 LSB at 0 and 2 ns).

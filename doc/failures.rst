@@ -74,3 +74,18 @@ final value was taken 1.99 us after p2 rose, but the long phase ends 2 us after
 the clock edge and p2 rises 15 ns after it, so the reading fell past the end of
 p2. The true error at 330 ns was 0.008 mV. Final values are now read 1.9 us
 into each long phase. Shown by the settle bench at ss_hot.
+
+Comparator kick carried into the amplify phase
+----------------------------------------------
+
+With the sequencer's outputs 2 ns late, the forced d(1) = 0 conversion at ss
+gave r(1) 3 mV low and moved the radix from 2.0012 to 1.9928. The input
++Vref/4 lies on the comparator's threshold, and the two runs resolved the
+comparator differently. Its decision kicks the OTA outputs 1.5 ns after p1e
+falls, while the hold loop was still closed through Ch until p1 fell, so the
+OTA input node was left 2.5 mV off (against -0.45 mV in the other run), and
+that charge joined X in p2. The switch from ha to the OTA input now opens on
+p1e, with the X reset, so the OTA input keeps its charge before the strobe.
+The same 2 ns run then moved r(1) by 0.23 mV and the radix by 0.0014, and the
+radix from calibrations at +155, +175 and +195 mV spread by 1.5e-4 in x
+where it had spread by 5.4e-4. Shown by ``make review-timing``.
