@@ -18,7 +18,7 @@ First review
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - 1
      - ``load``, ``force`` and ``force_up`` change on the rising clock edge
        that ends p2, while Ch or r(1) is still sampled. Losing the race by
@@ -102,7 +102,7 @@ Second review
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - 11
      - An overloaded conversion leaves up to 155 mV on the OTA input node,
        which is never reset, and the next sample moves by 45 LSB.
@@ -157,10 +157,8 @@ its references exchanged, so ``dn`` is high when the residue is above -Vref/4.
 Review runs
 -----------
 
-``make review-timing`` on the schematic, 2026-12-20, after the switch from ha
-to the OTA input was moved to p1e (see Design failures, "Comparator kick
-carried into the amplify phase"). The sequencer's output delay is the d_cosim
-delay: 1 ps stands for 0 ns, because d_cosim refuses zero.
+``make review-timing`` on the schematic, 2026-12-20. The sequencer's output
+delay is the d_cosim delay: 1 ps stands for 0 ns, because d_cosim refuses zero.
 
 .. list-table::
    :header-rows: 1
@@ -170,29 +168,36 @@ delay: 1 ps stands for 0 ns, because d_cosim refuses zero.
      - Radix G (calibrated, from residues)
      - Line fit
    * - convert, ss, 0 ns
-     - 0.25 mV
-     - 1.99759, 1.99756
-     - 0.46 LSB
-   * - convert, ss, 2 ns
-     - 0.39 mV
-     - 1.99895, 1.99893
+     - 0.28 mV
+     - 2.0012, 2.0012
      - 0.00 LSB
+   * - convert, ss, 2 ns
+     - 0.36 mV
+     - 1.9928, 1.9929
+     - 1.07 LSB
+   * - convert, ff_cold, 0 ns
+     - not recorded
+     - r(1) of d(1) = +1: -0.34826 V
+     - 0.58 LSB
+   * - convert, ff_cold, 2 ns
+     - not recorded
+     - r(1) of d(1) = +1: -0.34707 V
+     - 0.43 LSB
    * - calibrate, tt, +155 mV
      -
-     - 1.99878, 1.99875
-     -
-   * - calibrate, tt, +175 mV
-     -
-     - 1.99931, 1.99933
+     - 1.9986, 1.9987
      -
    * - calibrate, tt, +195 mV
      -
-     - 1.99870, 1.99869
+     - 1.9980, 1.9980
      -
 
 The held input stays within 0.5 mV of the input at both delays, so the
-control latches protect the input sample. The radix does not yet meet the
-review's target of 1e-4: the 2 ns delay moves x by 3.4e-4 at ss, and the
-three calibration inputs spread x by 1.5e-4 at tt. Both stand in the pending
-list. Before the fix the same runs moved x by 2.1e-3 and 5.4e-4. ff_cold was
-run before the fix only (line fit 0.58 and 0.43 LSB at 0 and 2 ns).
+control latches protect the input sample, and the line fit stays within the
+row. The radix does not meet the review's target of 1e-4: the 2 ns delay
+moves x by 2.1e-3 at ss, and at tt the calibrated x moves by up to 5.4e-4
+between the inputs +155, +175 (x = 0.49997, convert at tt) and +195 mV. Both
+stand in the pending list. The comparator strobed in the forced cycle sees
++Vref/4 on its threshold, and its decision kicks the OTA input node through
+the hold loop before p1 ends (see Design failures, "Comparator kick carried
+into the amplify phase", with one reverted attempt).

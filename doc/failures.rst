@@ -82,10 +82,16 @@ With the sequencer's outputs 2 ns late, the forced d(1) = 0 conversion at ss
 gave r(1) 3 mV low and moved the radix from 2.0012 to 1.9928. The input
 +Vref/4 lies on the comparator's threshold, and the two runs resolved the
 comparator differently. Its decision kicks the OTA outputs 1.5 ns after p1e
-falls, while the hold loop was still closed through Ch until p1 fell, so the
+falls, while the hold loop is still closed through Ch until p1 falls, so the
 OTA input node was left 2.5 mV off (against -0.45 mV in the other run), and
-that charge joined X in p2. The switch from ha to the OTA input now opens on
-p1e, with the X reset, so the OTA input keeps its charge before the strobe.
-The same 2 ns run then moved r(1) by 0.23 mV and the radix by 0.0014, and the
-radix from calibrations at +155, +175 and +195 mV spread by 1.5e-4 in x
-where it had spread by 5.4e-4. Shown by ``make review-timing``.
+that charge joins X in p2. Shown by ``make review-timing`` and a probe run of
+the same deck at ss.
+
+First attempt, reverted: the switch from ha to the OTA input opened on p1e,
+with the X reset. The 2 ns run then moved r(1) by 0.23 mV and the radix by
+0.0014, and the radix from calibrations at +155, +175 and +195 mV spread by
+1.5e-4 in x instead of 5.4e-4. But the hold error of the settle bench at
+ff_cold rose to 0.510 mV against the 0.5 mV limit, and the start-up error at tt
+from 4.2 to 18.8 mV (signoff run in a fresh clone). The cause of that rise is
+not known yet, so the switch is back on p1 and the review's targets stand in
+the pending list.
