@@ -95,3 +95,60 @@ ff_cold rose to 0.510 mV against the 0.5 mV limit, and the start-up error at tt
 from 4.2 to 18.8 mV (signoff run in a fresh clone). The cause of that rise is
 not known yet, so the switch is back on p1 and the review's targets stand in
 the pending list.
+
+Common-mode replica off by its mirror error
+-------------------------------------------
+
+The first start-up run at tt settled the output common mode 10 mV off vcm.
+Devices of different widths fall in different model bins, so the tail carried
+42.7 uA instead of 40 and the vbcm replica was 2 uA off. Every mirror now uses
+equal finger widths, and the replica is a half-current copy of one folded
+branch. Shown by the startup bench at tt (4.4 mV after the fix).
+
+Replica tail voltage far from the real tail
+-------------------------------------------
+
+The replica's tail device sat at 1.6 V against 0.44 V in the real tail, a
+1.2 uA error worth about 4 mV of common mode. A low-threshold device biased
+from the NMOS cascode bias now holds the replica's tail near the real one.
+Shown by an OTA operating-point run at every corner.
+
+OTA offset above its aim
+------------------------
+
+The first sizing (input pair 40/1, top sources and sinks at L = 2) gave
+1.14 mV of input offset sigma over 20 mismatch seeds, where 0.8 mV was the
+aim. A pair's mismatch is root 2 times one device's, which the first estimate
+missed. The pair went to 64/1 and the top sources and sinks to L = 4, giving
+0.72 mV, and the common-mode loop's crossing fell from 9.7 to 4.3 MHz with
+89 degrees left. Shown by 20 tt_mm seeds of the OTA alone.
+
+Loop bench stalled and floated
+------------------------------
+
+The loop bench's search for the operating point first used secant steps,
+which stalled ngspice for over 12 minutes, and keeping its bounds in text
+variables kept six digits, which left 3 mV of common-mode error at ff. It now
+bisects with its bounds in vectors. The amplify copy's control latches are
+bistable at DC and settled at random at ss_hot, so their storage nodes are now
+held at load = force = force_up = 0 by sources that carry under 20 nA, and the
+bench checks the latch levels before it prints. Shown by the loop bench at
+ss_hot.
+
+Sequencer arithmetic did not synthesise in time
+-----------------------------------------------
+
+Yosys ``synth`` without ``-booth`` was still in ABC after 15 minutes on the
+two chained multipliers of the radix search; with ``-booth`` it finished in
+19 s with 10,286 generic cells and 565 flops. The stock flow wraps operators
+with booth, which is what the flow script must keep. Shown by a Yosys run of
+the sequencer alone.
+
+Icarus reported unknown outputs that were known
+-----------------------------------------------
+
+In Icarus 13.0, ``$isunknown`` of a concatenation that holds port-driven nets
+returned 1 on 57,578 clock edges where every output was known. A check of the
+reduction XOR against ``1'bx``, or of each output alone, gives the right
+answer; the reset test must be written that way. Shown by the sequencer's
+scratch testbench and a ten-line reproduction.
