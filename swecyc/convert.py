@@ -1,11 +1,10 @@
 """Figures of the convert bench, from the record and the dump that its deck writes."""
 
-import os
 import sys
-from pathlib import Path
 
 from . import measure, vcd
 from .measure import MeasureError
+from .records import post
 
 RADIX_BITS = 18
 EIGHT = 8
@@ -31,8 +30,7 @@ def read_record(text):
                 raise ValueError
         except ValueError:
             raise MeasureError(f"record line {number} not understood: {line!r}") from None
-    record["held"] = held
-    return record, sorted(levels), references
+    return record, sorted(levels), references, held
 
 
 def need(record, *names):
@@ -96,7 +94,7 @@ def calibration(record, signals):
 
 
 def figures(record_text, dump_text):
-    record, levels, references = read_record(record_text)
+    record, levels, references, held = read_record(record_text)
     signals = vcd.read(dump_text)
     calibrated, radix, gain = calibration(record, signals)
     results = conversions(signals, levels, calibrated)
@@ -109,7 +107,6 @@ def figures(record_text, dump_text):
     vdd, supply, bias = need(record, "vdd", "supply_current", "bias_current")
     out["power_mw"] = measure.power_mw(vdd, supply, bias, [(volts, amperes) for _, volts, amperes in references])
 
-    held = record["held"]
     if any(index not in held for index, _, _, _ in levels[:EIGHT]):
         raise MeasureError("record lacks the held input of a level")
     out["held_input_error_mv"] = 1e3 * max(abs(held[index] - value) for index, _, _, value in levels[:EIGHT])
@@ -121,26 +118,18 @@ def figures(record_text, dump_text):
     if abs(radix - 1 / gain) > RADIX_AGREEMENT:
         out["radix_disagreement"] = radix - 1 / gain
         return out
-    out["inl_lsb"] = measure.best_fit_deviation([value for value, _, _ in eight], [code for _, code, _ in eight])
+    inputs, codes = [value for value, _, _ in eight], [code for _, code, _ in eight]
+    out["inl_lsb"] = measure.best_fit_deviation(inputs, codes)
     if len(results) > EIGHT + 1:
-        inputs, codes = [value for value, _, _ in eight], [code for _, code, _ in eight]
-        mean_input, mean_code = sum(inputs) / EIGHT, sum(codes) / EIGHT
-        slope = sum((a - mean_input) * (b - mean_code) for a, b in zip(inputs, codes)) / sum((a - mean_input) ** 2 for a in inputs)
         value, code, _ = results[EIGHT + 1]
-        out["zero_after_overload_lsb"] = abs(code - mean_code - slope * (value - mean_input))
+        out["zero_after_overload_lsb"] = abs(code - measure.best_fit_line(inputs, codes)(value))
     return out
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures((folder / "convert.record").read_text(), (folder / "convert.vcd").read_text())
-    except (OSError, MeasureError) as error:
-        print(f"convert: no figures: {error}")
+    result = post("convert", ["convert.record", "convert.vcd"], figures, argv)
+    if result is None:
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if "inl_lsb" not in result:
         print(f"convert: no inl_lsb: calibrated x {result['radix_x']:.6f} and 1/G {1 / result['residue_g']:.6f} from the residues differ by more than {RADIX_AGREEMENT}")
         return 1

@@ -17,8 +17,8 @@ def finite(values, what):
     return values
 
 
-def best_fit_deviation(inputs, codes):
-    """Worst distance of a code from the least-squares line through (input, code), in codes."""
+def best_fit_line(inputs, codes):
+    """Least-squares line through (input, code), as a function of the input."""
     inputs, codes = finite(inputs, "inputs"), finite(codes, "codes")
     count = len(inputs)
     if count != len(codes) or count < 3:
@@ -28,7 +28,13 @@ def best_fit_deviation(inputs, codes):
     if spread == 0:
         raise MeasureError("line fit needs distinct inputs")
     slope = sum((value - mean_input) * (code - mean_code) for value, code in zip(inputs, codes)) / spread
-    return max(abs(code - mean_code - slope * (value - mean_input)) for value, code in zip(inputs, codes))
+    return lambda value: mean_code + slope * (value - mean_input)
+
+
+def best_fit_deviation(inputs, codes):
+    """Worst distance of a code from the least-squares line through (input, code), in codes."""
+    line = best_fit_line(inputs, codes)
+    return max(abs(code - line(value)) for value, code in zip(finite(inputs, "inputs"), finite(codes, "codes")))
 
 
 def offset_lsb(residue, gain):

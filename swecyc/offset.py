@@ -1,12 +1,10 @@
 """Offset bench figure: r(1) of a zero input with d(1) = 0, over G - 1, in LSB."""
 
-import os
 import sys
-from pathlib import Path
 
 from . import measure
 from .measure import MeasureError
-from .records import read_pairs
+from .records import post, read_pairs
 
 
 def figures(text):
@@ -19,16 +17,7 @@ def figures(text):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures((folder / "offset.record").read_text())
-    except (OSError, MeasureError) as error:
-        print(f"offset: no figures: {error}")
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return 0 if post("offset", ["offset.record"], figures, argv) else 1
 
 
 if __name__ == "__main__":

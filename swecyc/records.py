@@ -1,4 +1,8 @@
-"""Records that the benches write: one 'name value' pair a line."""
+"""Records that the benches write, and the figures that their post scripts print."""
+
+import os
+import sys
+from pathlib import Path
 
 from .measure import MeasureError
 
@@ -18,3 +22,20 @@ def read_pairs(text, names):
     if missing:
         raise MeasureError("record lacks " + ", ".join(missing))
     return [values[name] for name in names]
+
+
+def post(bench, files, figures, argv=None):
+    """Figures from the named files of a run folder (argument, else SIGNOFF_DIR), printed as 'name = value'.
+
+    Returns them, or None after printing why there are none.
+    """
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = figures(*((folder / name).read_text() for name in files))
+    except (OSError, MeasureError) as error:
+        print(f"{bench}: no figures: {error}")
+        return None
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return result
