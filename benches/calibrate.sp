@@ -6,9 +6,18 @@ calibration alone on transistors: the forcing sequence and the radix search
 vstart start_source 0 pwl(0 0 'lead + 20.5 * period' 0 'lead + 20.5 * period + edge' {vdd})
 xrstart start_source cal_start sky130_fd_pr__res_generic_po w=0.5 l=10
 
-* +Vref/4; the review's check moves it by 20 mV either way
+* +Vref/4 through the forced frames; the review's check moves it by 20 mV either way.
+* The frames at edges 69 to 117 convert five levels while the radix is searched, so
+* the loop gain of normal conversions comes without a longer run.
 .param calibration_input = 0.175
-vinput input_source 0 {calibration_input}
+.param change = {lead + 64 * period}
+.param step = {12 * period}
+vinput input_source 0 pwl(0 {calibration_input} change {calibration_input} 'change + edge' -0.6125
++ 'change + step' -0.6125 'change + step + edge' -0.2625
++ 'change + 2 * step' -0.2625 'change + 2 * step + edge' 0
++ 'change + 3 * step' 0 'change + 3 * step + edge' 0.2625
++ 'change + 4 * step' 0.2625 'change + 4 * step + edge' 0.6125
++ 'change + 5 * step' 0.6125 'change + 5 * step + edge' {calibration_input})
 
 .control
 set num_threads=1
@@ -48,6 +57,30 @@ echo "r1_up $&r1_up" >> calibrate.record
 echo "r2_up $&r2_up" >> calibrate.record
 echo "dp2_up $&dp2_up" >> calibrate.record
 echo "dn2_up $&dn2_up" >> calibrate.record
+
+* level windows, clock edges 63 + 12 (k - 1) to 75 + 12 (k - 1)
+let levels = vector(5)
+let levels[0] = -0.6125
+let levels[1] = -0.2625
+let levels[2] = 0
+let levels[3] = 0.2625
+let levels[4] = 0.6125
+let index = 0
+while index < 5
+  let number = index + 1
+  let level_from = lead + (64 + 12 * index) * period + 2n
+  let level_to = level_from + 12 * period
+  let value = levels[index]
+  echo "level $&number $&level_from $&level_to $&value" >> calibrate.record
+  * the input as held in p1 of the frame's cycle 1, and r(1) in p1 of cycle 2
+  let held_at = lead + (71 + 12 * index) * period + half - 15n
+  meas tran held find residue at=$&held_at
+  echo "held $&number $&held" >> calibrate.record
+  let first_at = held_at + period
+  meas tran first find residue at=$&first_at
+  echo "first $&number $&first" >> calibrate.record
+  let index = index + 1
+end
 
 eprvcd clk_d dp_d dn_d load_d code_valid_d cal_done_d cal_error_d
 + radix0_d radix1_d radix2_d radix3_d radix4_d radix5_d radix6_d radix7_d radix8_d

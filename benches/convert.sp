@@ -100,6 +100,10 @@ while index < 10
   let held_at = lead + (191 + 12 * index) * period + half - 15n
   meas tran held find residue at=$&held_at
   echo "held $&number $&held" >> convert.record
+  * its first residue r(1), held in p1 of cycle 2
+  let first_at = held_at + period
+  meas tran first find residue at=$&first_at
+  echo "first $&number $&first" >> convert.record
   let index = index + 1
 end
 

@@ -7,7 +7,7 @@ input-referred offset of the converter, one mismatch sample
 .param lead = 50n
 .param frame = {3 * period}
 
-* three-cycle frames: cycle 0 loads, cycle 1 amplifies with d(1) forced to 0, cycle 2 holds r(1)
+* three-cycle frames: cycle 0 loads, cycle 1 holds r(0) and amplifies with d(1) forced to 0, cycle 2 holds r(1)
 vclock clock_source 0 pulse(0 {vdd} lead edge edge 'half - edge' period)
 xrclock clock_source clk sky130_fd_pr__res_generic_po w=1 l=4
 vload load_source 0 pwl(0 0 'lead + edge' 0 'lead + 2 * edge' {vdd}
@@ -46,17 +46,22 @@ let zero_frame = lead + 9.75 * period
 let step_frame = lead + 12.75 * period
 meas tran zero_load when v(xdut.p1)=0.9 rise=1 td=$&zero_frame
 meas tran step_load when v(xdut.p1)=0.9 rise=1 td=$&step_frame
+* r(0) late in p1 of cycle 1, r(1) late in p1 of cycle 2
+meas tran held_end when v(xdut.p1)=0.9 fall=1 td=$&zero_load
+let held_at = held_end - 20n
 let zero_hold = zero_load + 0.75 * period
 let step_hold = step_load + 0.75 * period
 meas tran zero_end when v(xdut.p1)=0.9 fall=1 td=$&zero_hold
 meas tran step_end when v(xdut.p1)=0.9 fall=1 td=$&step_hold
 let zero_at = zero_end - 20n
 let step_at = step_end - 20n
+meas tran held_zero find residue at=$&held_at
 meas tran residue_zero find residue at=$&zero_at
 meas tran residue_step find residue at=$&step_at
 meas tran input_zero find input at=$&zero_load
 meas tran input_step find input at=$&step_load
-echo "residue_zero $&residue_zero" > offset.record
+echo "held_zero $&held_zero" > offset.record
+echo "residue_zero $&residue_zero" >> offset.record
 echo "residue_step $&residue_step" >> offset.record
 echo "input_zero $&input_zero" >> offset.record
 echo "input_step $&input_step" >> offset.record

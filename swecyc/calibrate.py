@@ -1,16 +1,29 @@
-"""Calibrate bench figures: the calibrated radix and the radix of the held residues."""
+"""Calibrate bench figures: the calibrated radix against the loop gain of the residues, and the offset of a zero input."""
 
 import sys
 
-from . import vcd
-from .convert import RADIX_AGREEMENT, calibration, read_record
+from . import measure, vcd
+from .convert import RADIX_AGREEMENT, calibration, level_frames, radix_figures, read_record
+from .measure import MeasureError
 from .records import post
 
 
 def figures(record_text, dump_text):
-    record = read_record(record_text)[0]
-    _, radix, gain = calibration(record, vcd.read(dump_text))
-    return {"radix_x": radix, "radix_g": 1 / radix, "residue_g": gain, "radix_agreement": abs(radix - 1 / gain)}
+    record, levels, _, held, first = read_record(record_text)
+    signals = vcd.read(dump_text)
+    _, radix, gain = calibration(record, signals)
+    out = {"radix_x": radix, "radix_g": 1 / radix, "residue_g": gain, "radix_agreement": abs(radix - 1 / gain)}
+    trits = [level_trits for level_trits, _ in level_frames(signals, levels)]
+    out.update(radix_figures(radix, levels, held, first, trits))
+
+    inputs = [value for _, _, _, value in levels]
+    zero = [level_trits for value, level_trits in zip(inputs, trits) if value == 0]
+    if len(zero) != 1:
+        raise MeasureError("record holds no single zero level")
+    out["zero_code_offset_lsb"] = measure.code_value(zero[0], radix) - 512
+    out["inl_lsb"] = measure.best_fit_deviation(inputs, [measure.rebuild(level_trits, radix) for level_trits in trits])
+    out["inl_x_half_lsb"] = measure.best_fit_deviation(inputs, [measure.rebuild(level_trits, 0.5) for level_trits in trits])
+    return out
 
 
 def main(argv=None):

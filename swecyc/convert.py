@@ -10,9 +10,14 @@ RADIX_BITS = 18
 EIGHT = 8
 RADIX_AGREEMENT = 0.0005
 
+# level pairs whose first trits agree: r(1) runs from -0.525 to +0.175 V and
+# from -0.175 to +0.525 V, which straddle the calibration's +/-0.35 V
+CHORDS = ((-0.6125, -0.2625), (0.2625, 0.6125))
+
 
 def read_record(text):
-    record, levels, references, held = {}, [], [], {}
+    """(scalars, levels, references, held inputs, held first residues) of a bench record."""
+    record, levels, references, held, first = {}, [], [], {}, {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
@@ -20,8 +25,8 @@ def read_record(text):
         try:
             if words[0] == "level" and len(words) == 5:
                 levels.append((int(words[1]), float(words[2]), float(words[3]), float(words[4])))
-            elif words[0] == "held" and len(words) == 3:
-                held[int(words[1])] = float(words[2])
+            elif words[0] in ("held", "first") and len(words) == 3:
+                (held if words[0] == "held" else first)[int(words[1])] = float(words[2])
             elif words[0] == "reference" and len(words) == 4:
                 references.append((words[1], float(words[2]), float(words[3])))
             elif len(words) == 2:
@@ -30,7 +35,7 @@ def read_record(text):
                 raise ValueError
         except ValueError:
             raise MeasureError(f"record line {number} not understood: {line!r}") from None
-    return record, sorted(levels), references, held
+    return record, sorted(levels), references, held, first
 
 
 def need(record, *names):
@@ -57,16 +62,23 @@ def frames(signals):
     return found
 
 
+def level_frames(signals, levels, after=0.0):
+    """(trits, edge of the last trit) of the first frame sampled inside each level after a time."""
+    frame_list = frames(signals)
+    found = []
+    for index, start, stop, _ in levels:
+        inside = [frame for frame in frame_list if start < frame[0] < stop and frame[0] > after]
+        if not inside:
+            raise MeasureError(f"level {index} holds no frame sampled after {after:.4e} s")
+        found.append(inside[0][1:])
+    return found
+
+
 def conversions(signals, levels, calibrated):
     """(input, sequencer code, trits) of each level, from the first frame sampled inside it after calibration."""
     valid = [edge for edge in vcd.edges(signals["code_valid_d"]) if edge > calibrated]
-    frame_list = frames(signals)
     results = []
-    for index, start, stop, value in levels:
-        inside = [frame for frame in frame_list if start < frame[0] < stop and frame[0] > calibrated]
-        if not inside:
-            raise MeasureError(f"level {index} holds no frame sampled after calibration")
-        _, trits, last = inside[0]
+    for (index, _, _, value), (trits, last) in zip(levels, level_frames(signals, levels, calibrated)):
         after = [edge for edge in valid if edge >= last]
         if not after:
             raise MeasureError(f"level {index} gives no code")
@@ -93,8 +105,33 @@ def calibration(record, signals):
     return done[0], radix, gain
 
 
+def normal_gain(levels, held, first, trits):
+    """Loop gain of normal conversions: the mean over CHORDS of the r(1) step over the held-input step."""
+    def level(wanted):
+        for (index, _, _, value), level_trits in zip(levels, trits):
+            if abs(value - wanted) < 1e-6:
+                return index, level_trits
+        raise MeasureError(f"no level at {wanted} V for the loop gain")
+
+    gains = []
+    for low, high in CHORDS:
+        (low_index, low_trits), (high_index, high_trits) = level(low), level(high)
+        if low_trits[0] != high_trits[0]:
+            raise MeasureError(f"levels {low_index} and {high_index} differ in d(1)")
+        need_held = [index for index in (low_index, high_index) if index not in held or index not in first]
+        if need_held:
+            raise MeasureError(f"record lacks the held input or r(1) of level {need_held[0]}")
+        gains.append(measure.chord_gain((held[low_index], first[low_index]), (held[high_index], first[high_index])))
+    return sum(gains) / len(gains)
+
+
+def radix_figures(radix, levels, held, first, trits):
+    gain = normal_gain(levels, held, first, trits)
+    return {"normal_g": gain, "radix_error": abs(radix - 1 / gain)}
+
+
 def figures(record_text, dump_text):
-    record, levels, references, held = read_record(record_text)
+    record, levels, references, held, first = read_record(record_text)
     signals = vcd.read(dump_text)
     calibrated, radix, gain = calibration(record, signals)
     results = conversions(signals, levels, calibrated)
@@ -113,6 +150,7 @@ def figures(record_text, dump_text):
     if len(results) < EIGHT:
         raise MeasureError(f"{len(results)} levels converted, {EIGHT} needed")
     eight = results[:EIGHT]
+    out.update(radix_figures(radix, levels, held, first, [trits for _, _, trits in results]))
     out["inl_x_half_lsb"] = measure.best_fit_deviation([value for value, _, _ in eight],
                                                        [measure.rebuild(trits, 0.5) for _, _, trits in eight])
     if abs(radix - 1 / gain) > RADIX_AGREEMENT:

@@ -37,12 +37,16 @@ def best_fit_deviation(inputs, codes):
     return max(abs(code - line(value)) for value, code in zip(finite(inputs, "inputs"), finite(codes, "codes")))
 
 
-def offset_lsb(residue, gain):
-    """Input-referred offset from r(1) of a zero input with d(1) = 0: r(1) / (G - 1)."""
-    residue, gain = finite([residue, gain], "offset record")
+def offset_lsb(change, gain):
+    """Input-referred offset from the change r(1) - r(0) of a held zero input over one cycle with d(1) = 0.
+
+    With e0 the error of the held input and e the error each cycle adds, r(0) = e0 and
+    r(1) = G e0 + e, so (r(1) - r(0)) / (G - 1) = e0 + e / (G - 1).
+    """
+    change, gain = finite([change, gain], "offset record")
     if not 1.5 < gain < 2.5:
         raise MeasureError(f"loop gain {gain} is no radix")
-    return residue / (gain - 1) / LSB
+    return change / (gain - 1) / LSB
 
 
 def loop_gain(residues_zero, residues_up, trit_zero, trit_up):
@@ -60,6 +64,18 @@ def loop_gain(residues_zero, residues_up, trit_zero, trit_up):
     return (r2_zero - r2_up) / step + trit_zero - trit_up
 
 
+def chord_gain(low, high):
+    """Loop gain from two (held input, held r(1)) pairs of one d(1): the r(1) step over the input step."""
+    (input_low, first_low), (input_high, first_high) = finite(low, "held input and r(1)"), finite(high, "held input and r(1)")
+    step = input_high - input_low
+    if abs(step) < 0.1:
+        raise MeasureError(f"held-input step {step:.4f} V is under 0.1 V")
+    gain = (first_high - first_low) / step
+    if not 1.5 < gain < 2.5:
+        raise MeasureError(f"loop gain {gain:.4f} is no radix")
+    return gain
+
+
 def trit(dp, dn):
     """Thermometer decode of the two comparators: 00 -> -1, 01 -> 0, 11 -> +1, 10 -> 0."""
     if dp not in (0, 1) or dn not in (0, 1):
@@ -75,7 +91,11 @@ def power_mw(vdd, supply_current, bias_current, references):
     return 1e3 * (vdd * (supply_current + bias_current) + delivered)
 
 
+def code_value(trits, radix):
+    """Unrounded code from trits d(1..n) and x = 1/G: 512 + 512 sum d(k) x^k."""
+    return 512 + 512 * sum(d * radix ** (k + 1) for k, d in enumerate(trits))
+
+
 def rebuild(trits, radix):
-    """Code from trits d(1..n) and x = 1/G: 512 + 512 sum d(k) x^k, rounded and clipped."""
-    value = 512 + 512 * sum(d * radix ** (k + 1) for k, d in enumerate(trits))
-    return min(1023, max(0, math.floor(value + 0.5)))
+    """code_value rounded and clipped to 0..1023."""
+    return min(1023, max(0, math.floor(code_value(trits, radix) + 0.5)))

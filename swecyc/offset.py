@@ -1,4 +1,4 @@
-"""Offset bench figure: r(1) of a zero input with d(1) = 0, over G - 1, in LSB."""
+"""Offset bench figure: (r(1) - r(0)) / (G - 1) of a zero input with d(1) = 0, in LSB."""
 
 import sys
 
@@ -8,12 +8,13 @@ from .records import post, read_pairs
 
 
 def figures(text):
-    residue_zero, residue_step, input_zero, input_step = read_pairs(text, ["residue_zero", "residue_step", "input_zero", "input_step"])
+    held_zero, residue_zero, residue_step, input_zero, input_step = read_pairs(
+        text, ["held_zero", "residue_zero", "residue_step", "input_zero", "input_step"])
     if abs(input_step - input_zero) < 0.01:
         raise MeasureError("gain step under 10 mV")
     gain = (residue_step - residue_zero) / (input_step - input_zero)
-    return {"loop_gain": gain, "offset_signed_lsb": measure.offset_lsb(residue_zero, gain),
-            "offset_lsb": abs(measure.offset_lsb(residue_zero, gain))}
+    offset = measure.offset_lsb(residue_zero - held_zero, gain)
+    return {"loop_gain": gain, "offset_signed_lsb": offset, "offset_lsb": abs(offset)}
 
 
 def main(argv=None):

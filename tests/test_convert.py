@@ -23,7 +23,7 @@ def convert_trits(value, count=12, gain=GAIN):
 class Dump:
     """A value change dump of an ideal converter, one level a frame, edges every PERIOD."""
 
-    def __init__(self, radix, levels=LEVELS, error=0, done=True, code_shift=0):
+    def __init__(self, radix, levels=LEVELS, error=0, done=True, code_shift=0, input_offset=0.0):
         self.changes, names = {}, ["clk_d", "dp_d", "dn_d", "load_d", "code_valid_d", "cal_done_d", "cal_error_d"]
         names += [f"code{bit}_d" for bit in range(10)] + [f"radix{bit}_d" for bit in range(18)]
         self.names = names
@@ -46,7 +46,7 @@ class Dump:
             self.levels.append((number + 1, (frame - 6) * PERIOD, (frame + 6) * PERIOD, value))
             self.set("load_d", frame * PERIOD + 1e-9, 1)
             self.set("load_d", (frame + 1) * PERIOD + 1e-9, 0)
-            trits = convert_trits(value)
+            trits = convert_trits(value + input_offset)
             for k, d in enumerate(trits, 1):
                 when = (frame + k + 0.9) * PERIOD
                 self.set("dp_d", when, int(d == 1))
@@ -71,7 +71,7 @@ class Dump:
         return "\n".join(lines) + "\n"
 
 
-def record(levels, gain=GAIN):
+def record(levels, gain=GAIN, normal_gain=GAIN, drop=()):
     offset, vin = 1e-3, 0.175
     r1_zero, r1_up = gain * vin + offset, gain * vin - STEP + offset
     d2_zero, d2_up = convert_trits(r1_zero, 1)[0], convert_trits(r1_up, 1)[0]
@@ -83,12 +83,14 @@ def record(levels, gain=GAIN):
              f"dp2_up {1.8 * (d2_up == 1)}", f"dn2_up {1.8 * (d2_up >= 0)}"]
     lines += [f"level {number} {start} {stop} {value}" for number, start, stop, value in levels]
     lines += [f"held {number} {value + 2e-4 * (number == 3)}" for number, _, _, value in levels]
-    return "\n".join(lines) + "\n"
+    lines += [f"first {number} {normal_gain * (value + 2e-4 * (number == 3)) - convert_trits(value, 1)[0] * STEP + offset}"
+              for number, _, _, value in levels]
+    return "\n".join(line for line in lines if not line.startswith(drop)) + "\n"
 
 
-def run(radix=1 / GAIN, **options):
+def run(radix=1 / GAIN, normal_gain=GAIN, **options):
     dump = Dump(radix, **options)
-    return convert.figures(record(dump.levels), dump.text())
+    return convert.figures(record(dump.levels, normal_gain=normal_gain), dump.text())
 
 
 def test_calibrated_converter_is_linear():
@@ -153,3 +155,24 @@ def test_level_without_frame_fails():
 
 def test_main_without_files_fails(tmp_path):
     assert convert.main([str(tmp_path)]) == 1
+
+
+def test_radix_error_known_answer():
+    assert run()["radix_error"] == pytest.approx(0, abs=5e-6)
+    result = run(normal_gain=1.995)
+    assert result["normal_g"] == pytest.approx(1.995, abs=1e-9)
+    assert result["radix_error"] == pytest.approx(1 / 1.99 - 1 / 1.995, abs=5e-6)
+    assert run(normal_gain=1.985)["radix_error"] == pytest.approx(1 / 1.985 - 1 / 1.99, abs=5e-6)
+
+
+def test_radix_error_needs_first_residues():
+    dump = Dump(1 / GAIN)
+    with pytest.raises(MeasureError, match="r\\(1\\) of level 8"):
+        convert.figures(record(dump.levels, drop=("first 8 ",)), dump.text())
+
+
+def test_chord_levels_must_agree_in_first_trit():
+    levels = [-0.6125, -0.4375, -0.1, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0]
+    dump = Dump(1 / GAIN, levels=levels)
+    with pytest.raises(MeasureError, match="no level at -0.2625"):
+        convert.figures(record(dump.levels), dump.text())

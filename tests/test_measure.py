@@ -85,3 +85,23 @@ def test_rebuild():
     assert measure.rebuild([1] * 12, 0.5) == 1023
     assert measure.rebuild([-1] * 12, 0.5) == 0
     assert measure.rebuild([0, 1] + [0] * 10, 0.52) == 512 + math.floor(512 * 0.52 ** 2 + 0.5)
+
+
+def test_chord_gain_known_answer_in_both_orders():
+    low, high = (0.2625, 2.0 * 0.2625 - 0.7 + 1e-3), (0.6125, 2.0 * 0.6125 - 0.7 + 1e-3)
+    assert measure.chord_gain(low, high) == pytest.approx(2.0, abs=1e-12)
+    assert measure.chord_gain(high, low) == pytest.approx(2.0, abs=1e-12)
+    assert measure.chord_gain((0.2, -0.3), (0.55, 0.3965)) == pytest.approx(1.99, abs=1e-12)
+
+
+@pytest.mark.parametrize("low,high", [((0.2, -0.3), (0.25, -0.2)), ((0.2, -0.3), (0.55, 1.0)),
+                                      ((0.2, -0.3), (0.55, -1.0)), ((0.2, float("nan")), (0.55, 0.4))])
+def test_chord_gain_refuses_bad_input(low, high):
+    with pytest.raises(MeasureError):
+        measure.chord_gain(low, high)
+
+
+def test_code_value_unrounded():
+    assert measure.code_value([0] * 12, 0.5) == 512
+    assert measure.code_value([1, -1] + [0] * 10, 0.5) == pytest.approx(512 + 256 - 128)
+    assert measure.rebuild([0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 0, 0], 0.5) == 513

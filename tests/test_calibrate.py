@@ -1,0 +1,44 @@
+import pytest
+
+from swecyc import calibrate, measure
+from swecyc.measure import MeasureError
+
+from .test_convert import GAIN, LEVELS, Dump, record
+
+
+def figures(radix=1 / GAIN, normal_gain=GAIN, levels=LEVELS, **options):
+    dump = Dump(radix, levels=levels, **options)
+    return calibrate.figures(record(dump.levels, normal_gain=normal_gain), dump.text())
+
+
+def test_radix_error_against_normal_conversions():
+    assert figures()["radix_error"] == pytest.approx(0, abs=5e-6)
+    assert figures(normal_gain=1.995)["radix_error"] == pytest.approx(1 / 1.99 - 1 / 1.995, abs=5e-6)
+
+
+def test_zero_code_offset_known_answer():
+    assert figures()["zero_code_offset_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures(input_offset=3e-3)["zero_code_offset_lsb"] == pytest.approx(3e-3 / measure.LSB, abs=0.3)
+    assert figures(input_offset=-3e-3)["zero_code_offset_lsb"] == pytest.approx(-3e-3 / measure.LSB, abs=0.3)
+
+
+def test_line_fit_of_the_levels_shows_a_wrong_radix():
+    result = figures()
+    assert result["inl_lsb"] < 1.0
+    assert result["inl_x_half_lsb"] > result["inl_lsb"]
+
+
+def test_two_zero_levels_fail():
+    with pytest.raises(MeasureError, match="zero level"):
+        figures(levels=LEVELS + [0.0])
+
+
+def test_missing_dump_signal_fails():
+    dump = Dump(1 / GAIN)
+    text = dump.text().replace(" load_d ", " other_d ")
+    with pytest.raises(MeasureError):
+        calibrate.figures(record(dump.levels), text)
+
+
+def test_main_without_files_fails(tmp_path):
+    assert calibrate.main([str(tmp_path)]) == 1
