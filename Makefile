@@ -10,7 +10,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist rtl venv tb calibrate review-timing test pytest signoff clean
+.PHONY: all netlist rtl venv tb calibrate review-timing crossings test pytest signoff clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -37,6 +37,8 @@ $(VENV)/.done: requirements.txt
 
 RUNS := build/signoff/swecyc.sim
 
+include layout/layout.mk
+
 tb: all venv
 	signoff sim signoff/swecyc.toml convert --corner $(CORNER)
 	@cat $(RUNS).convert/spec/convert/$(CORNER)/post.log
@@ -53,6 +55,13 @@ review-timing: all venv
 	  signoff sim signoff/swecyc.toml convert --corner $$corner --at sequencer_delay=1e-12,2e-9 || exit 1; \
 	done
 	signoff sim signoff/swecyc.toml calibrate --corner tt --at calibration_input=0.155,0.195
+
+# each block's shortest bench at the crossings of the ranges that the five corners
+# leave out, outside CI; the results are kept in the design review
+CROSSING_BENCHES := ota_op startup switches comparator clkgen settle loop
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high
+crossings: all venv
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/signoff/crossings
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
