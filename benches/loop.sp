@@ -1,4 +1,5 @@
 loop gain of the OTA in amplify, hold and common mode (Middlebrook, voltage and current injection)
+.include spice/swecyc_core.spice
 vvdd vdd 0 {vdd}
 vvrefp vrefp_source 0 1.15
 vvcm vcm_source 0 0.80
@@ -16,9 +17,8 @@ xrvinn vin_source_n vin_n sky130_fd_pr__res_generic_po w=0.5 l=10
 * amplify (p2, d = 0): phases held at DC, OTA input opened at amp_inp for injection
 ibias_a 0 ibias_a 10u
 xrbias_a ibias_a 0 0 sky130_fd_pr__res_high_po_0p35 l=3000
-xota_a inp_a inn_a outp_a outn_a cmfb_a vbcm_a ibias_a vdd 0 swecyc_ota
-xcmfb_a outp_a outn_a cmfb_side_a vcm vbcm_a 0 vdd vdd 0 vdd 0 swecyc_cmfb
-xcaps_a xp_a xn_a csp_a csn_a outp_a outn_a hap_a han_a hbp_a hbn_a 0 swecyc_caps
+xcore_a inp_a inn_a outp_a outn_a cmfb_side_a cmfb_a vbcm_a xp_a xn_a csp_a csn_a outp_a outn_a
++ hap_a han_a hbp_a hbn_a vcm ibias_a 0 vdd vdd 0 vdd 0 swecyc_core
 xswitches_a vin_p vin_n outp_a outn_a amp_inp_a amp_inn_a xp_a xn_a csp_a csn_a outp_a outn_a
 + hap_a han_a hbp_a hbn_a vrefp vcm vrefn vrefp 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 0 0 vdd 0
 + swecyc_switches
@@ -34,16 +34,15 @@ vlatch_force_up xswitches_a.force_up_node 0 0
 * hold (p1)
 ibias_h 0 ibias_h 10u
 xrbias_h ibias_h 0 0 sky130_fd_pr__res_high_po_0p35 l=3000
-xota_h inp_h inn_h outp_h outn_h cmfb_h vbcm_h ibias_h vdd 0 swecyc_ota
-xcmfb_h outp_h outn_h cmfb_side_h vcm vbcm_h vdd 0 0 vdd vdd 0 swecyc_cmfb
-xcaps_h xp_h xn_h csp_h csn_h outp_h outn_h hap_h han_h hbp_h hbn_h 0 swecyc_caps
+xcore_h inp_h inn_h outp_h outn_h cmfb_side_h cmfb_h vbcm_h xp_h xn_h csp_h csn_h outp_h outn_h
++ hap_h han_h hbp_h hbn_h vcm ibias_h vdd 0 0 vdd vdd 0 swecyc_core
 xswitches_h vin_p vin_n outp_h outn_h amp_inp_h amp_inn_h xp_h xn_h csp_h csn_h outp_h outn_h
 + hap_h han_h hbp_h hbn_h vrefp vcm vrefn vrefp vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 0 0 vdd 0
 + swecyc_switches
 xcomparator_up_h outp_h outn_h vrefp vrefn 0 q_up_h vdd 0 swecyc_comparator
 xcomparator_down_h outp_h outn_h vrefn vrefp 0 q_down_h vdd 0 swecyc_comparator
 
-* loop breaks: differential at the OTA inputs, common mode at cmfb
+* loop breaks: differential at the core's inputs, common mode between cmfb_out and cmfb
 vinjp_a inp_a amp_inp_a dc 0 ac 0
 vinjn_a inn_a amp_inn_a dc 0 ac 0
 iinjp_a 0 inp_a dc 0 ac 0
@@ -192,7 +191,10 @@ ac dec 40 10k 3g
 let current_ca = i(vinjc_a) / (1 - i(vinjc_a))
 let current_ch = i(vinjc_h) / (1 - i(vinjc_h))
 
-* T = (Tv Ti - 1) / (Tv + Ti + 2); margin at the last unity crossing
+* T = (Tv Ti - 1) / (Tv + Ti + 2); margin at the last unity crossing. The unwrapped
+* phase starts where the 3 MOhm holds leave it, near +/-180 degrees at 10 kHz, so each
+* phase is taken to the turn on which it lies within 180 degrees of -90 a decade below
+* its crossing
 set voltage_a = ".voltage_a"
 set voltage_h = ".voltage_h"
 set voltage_ca = ".voltage_ca"
@@ -206,6 +208,9 @@ let loop_mag = mag(loop)
 let loop_phase = cph(loop) * 180 / pi
 meas ac crossing_a when loop_mag=1 fall=last
 meas ac phase_a find loop_phase at=crossing_a
+let decade_a = crossing_a / 10
+meas ac phase_a_decade find loop_phase at=$&decade_a
+let phase_a = phase_a - 360 * floor((phase_a_decade + 270) / 360)
 let voltage_loop = $differential_voltage$voltage_h
 let current_loop = $differential_current$current_h
 let loop = (voltage_loop * current_loop - 1) / (voltage_loop + current_loop + 2)
@@ -213,18 +218,27 @@ let loop_mag = mag(loop)
 let loop_phase = cph(loop) * 180 / pi
 meas ac crossing_h when loop_mag=1 fall=last
 meas ac phase_h find loop_phase at=crossing_h
+let decade_h = crossing_h / 10
+meas ac phase_h_decade find loop_phase at=$&decade_h
+let phase_h = phase_h - 360 * floor((phase_h_decade + 270) / 360)
 let voltage_loop = $common_voltage$voltage_ca
 let loop = (voltage_loop * current_ca - 1) / (voltage_loop + current_ca + 2)
 let loop_mag = mag(loop)
 let loop_phase = cph(loop) * 180 / pi
 meas ac crossing_ca when loop_mag=1 fall=last
 meas ac phase_ca find loop_phase at=crossing_ca
+let decade_ca = crossing_ca / 10
+meas ac phase_ca_decade find loop_phase at=$&decade_ca
+let phase_ca = phase_ca - 360 * floor((phase_ca_decade + 270) / 360)
 let voltage_loop = $common_voltage$voltage_ch
 let loop = (voltage_loop * current_ch - 1) / (voltage_loop + current_ch + 2)
 let loop_mag = mag(loop)
 let loop_phase = cph(loop) * 180 / pi
 meas ac crossing_ch when loop_mag=1 fall=last
 meas ac phase_ch find loop_phase at=crossing_ch
+let decade_ch = crossing_ch / 10
+meas ac phase_ch_decade find loop_phase at=$&decade_ch
+let phase_ch = phase_ch - 360 * floor((phase_ch_decade + 270) / 360)
 
 let crossing_a_mhz = crossing_a / 1e6
 let crossing_h_mhz = crossing_h / 1e6

@@ -1,4 +1,5 @@
 start-up of the OTA and its common-mode feedback from a supply ramp
+.include spice/swecyc_core.spice
 
 * supply ramp from zero, references through 50 Ohm, 10 uA into ibias
 vvdd vdd 0 pwl(0 0 100n {vdd})
@@ -44,9 +45,9 @@ xrload load vdd sky130_fd_pr__res_generic_po w=0.5 l=10
 xrforce force 0 sky130_fd_pr__res_generic_po w=0.5 l=10
 xrforce_up force_up 0 sky130_fd_pr__res_generic_po w=0.5 l=10
 
-xota amp_inp amp_inn outp outn cmfb vbcm ibias vdd 0 swecyc_ota
-xcmfb outp outn cmfb vcm vbcm p1 p1b p2 p2b vdd 0 swecyc_cmfb
-xcaps xp xn csp csn outp outn hap han hbp hbn 0 swecyc_caps
+xcore amp_inp amp_inn outp outn cmfb cmfb vbcm xp xn csp csn outp outn hap han hbp hbn
++ vcm ibias p1 p1b p2 p2b vdd 0 swecyc_core
+cwire_cmfb cmfb 0 5f
 xswitches vin_p vin_n outp outn amp_inp amp_inn xp xn csp csn outp outn hap han hbp hbn
 + vrefp vcm vrefn vrefp p1 p1b p1e p1eb p2 p2b p2e p2eb dp dn load force force_up vdd 0
 + swecyc_switches

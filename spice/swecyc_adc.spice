@@ -3,7 +3,7 @@
 .subckt swecyc_adc vinp vinn vrefp vcm vrefn ibias clk load force force_up dp dn vdd vss
 
 * vcmi is vrefp: the nfet input pair sits at 1.15 V
-xcore amp_inp amp_inn outp outn cmfb vbcm xp xn csp csn outp outn hap han hbp hbn
+xcore amp_inp amp_inn outp outn cmfb cmfb vbcm xp xn csp csn outp outn hap han hbp hbn
 + vcm ibias p1 p1b p2 p2b vdd vss swecyc_core
 
 xswitches vinp vinn outp outn amp_inp amp_inn xp xn csp csn outp outn hap han hbp hbn
@@ -22,4 +22,5 @@ cwire_outn outn vss 20f
 cwire_amp_inp amp_inp vss 10f
 cwire_amp_inn amp_inn vss 10f
 cwire_strobe strobe vss 15f
+cwire_cmfb cmfb vss 5f
 .ends swecyc_adc

@@ -126,38 +126,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 360 0 0 {name=Cd20 model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 1180 330 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1180 390 0 0 {name=l72 lab=vss}
 T {dummy ring of the 4 x 4 array, plates grounded} 700 -60 0 0 0.3 0.3 {}
-C {devices/capa.sym} 100 600 0 0 {name=Cwire_xp m=1 value=12f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 570 0 0 {name=l73 lab=xp}
-C {devices/lab_pin.sym} 100 630 0 0 {name=l74 lab=vss}
-C {devices/capa.sym} 400 600 0 0 {name=Cwire_xn m=1 value=12f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 570 0 0 {name=l75 lab=xn}
-C {devices/lab_pin.sym} 400 630 0 0 {name=l76 lab=vss}
-T {cwire x: 12 fF, top plate wiring on met4, about 60 um} 100 660 0 0 0.25 0.25 {}
-C {devices/capa.sym} 800 750 0 0 {name=Cwire_hap m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 720 0 0 {name=l77 lab=hap}
-C {devices/lab_pin.sym} 800 780 0 0 {name=l78 lab=vss}
-C {devices/capa.sym} 300 750 0 0 {name=Cwire_han m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 720 0 0 {name=l79 lab=han}
-C {devices/lab_pin.sym} 300 780 0 0 {name=l80 lab=vss}
-T {cwire ha: 10 fF, top plate wiring on met4, about 50 um} 100 810 0 0 0.25 0.25 {}
-C {devices/capa.sym} 700 900 0 0 {name=Cwire_csp m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 870 0 0 {name=l81 lab=csp}
-C {devices/lab_pin.sym} 700 930 0 0 {name=l82 lab=vss}
-C {devices/capa.sym} 200 900 0 0 {name=Cwire_csn m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 870 0 0 {name=l83 lab=csn}
-C {devices/lab_pin.sym} 200 930 0 0 {name=l84 lab=vss}
-T {cwire cs: 8 fF, bottom plate to substrate, 2 units} 100 960 0 0 0.25 0.25 {}
-C {devices/capa.sym} 600 1050 0 0 {name=Cwire_cfp m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 1020 0 0 {name=l85 lab=cfp}
-C {devices/lab_pin.sym} 600 1080 0 0 {name=l86 lab=vss}
-C {devices/capa.sym} 100 1050 0 0 {name=Cwire_cfn m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 1020 0 0 {name=l87 lab=cfn}
-C {devices/lab_pin.sym} 100 1080 0 0 {name=l88 lab=vss}
-T {cwire cf: 8 fF, bottom plate to substrate, 2 units} 100 1110 0 0 0.25 0.25 {}
-C {devices/capa.sym} 500 1200 0 0 {name=Cwire_hbp m=1 value=16f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 500 1170 0 0 {name=l89 lab=hbp}
-C {devices/lab_pin.sym} 500 1230 0 0 {name=l90 lab=vss}
-C {devices/capa.sym} 800 1200 0 0 {name=Cwire_hbn m=1 value=16f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l91 lab=hbn}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l92 lab=vss}
-T {cwire hb: 16 fF, bottom plate to substrate, 4 units} 100 1260 0 0 0.25 0.25 {}

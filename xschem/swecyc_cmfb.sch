@@ -120,28 +120,3 @@ C {devices/lab_pin.sym} 1220 -120 0 0 {name=l69 lab=topn}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l70 lab=p2b}
 C {devices/lab_pin.sym} 1220 -180 0 0 {name=l71 lab=vbcm}
 C {devices/lab_pin.sym} 1220 -150 0 0 {name=l72 lab=vdd}
-C {devices/capa.sym} -600 100 0 0 {name=cwire_topp m=1 value=5f}
-C {devices/lab_pin.sym} -600 70 0 0 {name=l73 lab=topp}
-C {devices/lab_pin.sym} -600 130 0 0 {name=l74 lab=vss}
-T {switch wiring, 30 um} -580 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} -350 100 0 0 {name=cwire_topn m=1 value=5f}
-C {devices/lab_pin.sym} -350 70 0 0 {name=l75 lab=topn}
-C {devices/lab_pin.sym} -350 130 0 0 {name=l76 lab=vss}
-T {switch wiring, 30 um} -330 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} -100 100 0 0 {name=cwire_botp m=1 value=10f}
-C {devices/lab_pin.sym} -100 70 0 0 {name=l77 lab=botp}
-C {devices/lab_pin.sym} -100 130 0 0 {name=l78 lab=vss}
-T {bottom plate and wiring} -80 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 150 100 0 0 {name=cwire_botn m=1 value=10f}
-C {devices/lab_pin.sym} 150 70 0 0 {name=l79 lab=botn}
-C {devices/lab_pin.sym} 150 130 0 0 {name=l80 lab=vss}
-T {bottom plate and wiring} 170 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 100 0 0 {name=cwire_outp m=1 value=5f}
-C {devices/lab_pin.sym} 400 70 0 0 {name=l81 lab=outp}
-C {devices/lab_pin.sym} 400 130 0 0 {name=l82 lab=vss}
-T {sense bottom plate} 420 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 650 100 0 0 {name=cwire_outn m=1 value=5f}
-C {devices/lab_pin.sym} 650 70 0 0 {name=l83 lab=outn}
-C {devices/lab_pin.sym} 650 130 0 0 {name=l84 lab=vss}
-T {sense bottom plate} 670 80 0 0 0.2 0.2 {}
-T {estimated wire loads until extraction} -600 40 0 0 0.2 0.2 {}

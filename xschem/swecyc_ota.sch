@@ -13,18 +13,18 @@ C {devices/opin.sym} -1200 -700 0 0 {name=p6 lab=vbcm}
 C {devices/ipin.sym} -1200 -660 0 0 {name=p7 lab=ibias}
 C {devices/iopin.sym} -1200 -620 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -1200 -580 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MTOPP W=240 L=4 nf=4 mult=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MTOPP W=240 L=6 nf=4 mult=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -570 0 0 {name=l1 lab=foldp}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -630 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l4 lab=vdd}
-T {top source, 40 uA, area for offset} 40 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MTOPN W=240 L=4 nf=4 mult=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {top source, 40 uA, L = 6 for offset, 61 mV headroom left at ss} 40 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MTOPN W=240 L=6 nf=4 mult=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -570 0 0 {name=l5 lab=foldn}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 620 -630 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l8 lab=vdd}
-T {top source, 40 uA, area for offset} 640 -620 0 0 0.2 0.2 {}
+T {top source, 40 uA, L = 6 for offset, 61 mV headroom left at ss} 640 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MCASPP W=80 L=0.5 nf=2 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l9 lab=outp}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l10 lab=vbcp}
@@ -49,30 +49,30 @@ C {devices/lab_pin.sym} 580 -100 0 0 {name=l22 lab=vbcn}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l23 lab=sinkn}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l24 lab=vss}
 T {cascode, 20 uA} 640 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MSINKP W=40 L=4 nf=2 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MSINKP W=40 L=6 nf=2 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l25 lab=sinkp}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l26 lab=cmfb}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l28 lab=vss}
-T {sink under cmfb, 20 uA, area for offset} 40 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MSINKN W=40 L=4 nf=2 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink under cmfb, 20 uA, L = 6 for offset} 40 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MSINKN W=40 L=6 nf=2 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l29 lab=sinkn}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l30 lab=cmfb}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l32 lab=vss}
-T {sink under cmfb, 20 uA, area for offset} 640 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MINP W=64 L=1 nf=4 mult=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink under cmfb, 20 uA, L = 6 for offset} 640 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MINP W=96 L=1 nf=6 mult=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -330 0 0 {name=l33 lab=foldp}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l34 lab=inp}
 C {devices/lab_pin.sym} 1020 -270 0 0 {name=l35 lab=tail}
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l36 lab=vss}
-T {input, 20 uA, area for offset} 1040 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MINN W=64 L=1 nf=4 mult=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input, 20 uA, area for a converter offset sigma under 2.6 LSB} 1040 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -300 0 0 {name=MINN W=96 L=1 nf=6 mult=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -330 0 0 {name=l37 lab=foldn}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l38 lab=inn}
 C {devices/lab_pin.sym} 1320 -270 0 0 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 1320 -300 0 0 {name=l40 lab=vss}
-T {input, 20 uA, area for offset} 1340 -320 0 0 0.2 0.2 {}
+T {input, 20 uA, area for a converter offset sigma under 2.6 LSB} 1340 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1150 -50 0 0 {name=MTAIL W=16 L=2 nf=4 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1170 -80 0 0 {name=l41 lab=tail}
 C {devices/lab_pin.sym} 1130 -50 0 0 {name=l42 lab=ibias}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} -820 0 0 0 {name=l50 lab=ibias}
 C {devices/lab_pin.sym} -780 30 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} -780 0 0 0 {name=l52 lab=vss}
 T {unit} -760 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -200 0 0 {name=MBP W=60 L=4 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -200 0 0 {name=MBP W=60 L=6 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -170 0 0 {name=l53 lab=vbp}
 C {devices/lab_pin.sym} -820 -200 0 0 {name=l54 lab=vbp}
 C {devices/lab_pin.sym} -780 -230 0 0 {name=l55 lab=vdd}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} -420 -200 0 0 {name=l62 lab=vbcp}
 C {devices/lab_pin.sym} -380 -230 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} -380 -200 0 0 {name=l64 lab=vdd}
 T {puts the top vsd 0.1 V above vdsat} -360 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MBP2 W=60 L=4 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MBP2 W=60 L=6 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l65 lab=vbcn}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l66 lab=vbp}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l67 lab=vdd}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l70 lab=vbcn}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l72 lab=vss}
 T {puts the sink vds 0.1 V above vdsat} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -600 0 0 {name=MREPTOP W=120 L=4 nf=2 mult=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -600 0 0 {name=MREPTOP W=120 L=6 nf=2 mult=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -570 0 0 {name=l73 lab=foldr}
 C {devices/lab_pin.sym} 1680 -600 0 0 {name=l74 lab=vbp}
 C {devices/lab_pin.sym} 1720 -630 0 0 {name=l75 lab=vdd}
@@ -151,55 +151,10 @@ C {devices/lab_pin.sym} 1680 -100 0 0 {name=l90 lab=vbcn}
 C {devices/lab_pin.sym} 1720 -70 0 0 {name=l91 lab=sinkr}
 C {devices/lab_pin.sym} 1720 -100 0 0 {name=l92 lab=vss}
 T {half cascode} 1740 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MREPSINK W=20 L=4 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MREPSINK W=20 L=6 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l93 lab=sinkr}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l94 lab=vbcm}
 C {devices/lab_pin.sym} 1720 130 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 1720 100 0 0 {name=l96 lab=vss}
 T {half sink, its gate gives vbcm} 1740 80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 -600 0 0 {name=cwire_foldp m=1 value=10f}
-C {devices/lab_pin.sym} 2300 -630 0 0 {name=l97 lab=foldp}
-C {devices/lab_pin.sym} 2300 -570 0 0 {name=l98 lab=vss}
-T {fold node, 80 um} 2320 -620 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2550 -600 0 0 {name=cwire_foldn m=1 value=10f}
-C {devices/lab_pin.sym} 2550 -630 0 0 {name=l99 lab=foldn}
-C {devices/lab_pin.sym} 2550 -570 0 0 {name=l100 lab=vss}
-T {fold node, 80 um} 2570 -620 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 -600 0 0 {name=cwire_outp m=1 value=20f}
-C {devices/lab_pin.sym} 2800 -630 0 0 {name=l101 lab=outp}
-C {devices/lab_pin.sym} 2800 -570 0 0 {name=l102 lab=vss}
-T {output, 150 um to caps} 2820 -620 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3050 -600 0 0 {name=cwire_outn m=1 value=20f}
-C {devices/lab_pin.sym} 3050 -630 0 0 {name=l103 lab=outn}
-C {devices/lab_pin.sym} 3050 -570 0 0 {name=l104 lab=vss}
-T {output, 150 um to caps} 3070 -620 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 -400 0 0 {name=cwire_tail m=1 value=5f}
-C {devices/lab_pin.sym} 2300 -430 0 0 {name=l105 lab=tail}
-C {devices/lab_pin.sym} 2300 -370 0 0 {name=l106 lab=vss}
-T {tail, 40 um} 2320 -420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2550 -400 0 0 {name=cwire_sinkp m=1 value=5f}
-C {devices/lab_pin.sym} 2550 -430 0 0 {name=l107 lab=sinkp}
-C {devices/lab_pin.sym} 2550 -370 0 0 {name=l108 lab=vss}
-T {sink drain, 40 um} 2570 -420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 -400 0 0 {name=cwire_sinkn m=1 value=5f}
-C {devices/lab_pin.sym} 2800 -430 0 0 {name=l109 lab=sinkn}
-C {devices/lab_pin.sym} 2800 -370 0 0 {name=l110 lab=vss}
-T {sink drain, 40 um} 2820 -420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3050 -400 0 0 {name=cwire_inp m=1 value=10f}
-C {devices/lab_pin.sym} 3050 -430 0 0 {name=l111 lab=inp}
-C {devices/lab_pin.sym} 3050 -370 0 0 {name=l112 lab=vss}
-T {input, 80 um to caps} 3070 -420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 -200 0 0 {name=cwire_inn m=1 value=10f}
-C {devices/lab_pin.sym} 2300 -230 0 0 {name=l113 lab=inn}
-C {devices/lab_pin.sym} 2300 -170 0 0 {name=l114 lab=vss}
-T {input, 80 um to caps} 2320 -220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2550 -200 0 0 {name=cwire_cmfb m=1 value=10f}
-C {devices/lab_pin.sym} 2550 -230 0 0 {name=l115 lab=cmfb}
-C {devices/lab_pin.sym} 2550 -170 0 0 {name=l116 lab=vss}
-T {cmfb, 80 um} 2570 -220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 -200 0 0 {name=cwire_vbcm m=1 value=5f}
-C {devices/lab_pin.sym} 2800 -230 0 0 {name=l117 lab=vbcm}
-C {devices/lab_pin.sym} 2800 -170 0 0 {name=l118 lab=vss}
-T {vbcm, 40 um} 2820 -220 0 0 0.2 0.2 {}
-T {estimated wire loads until extraction} 2300 -800 0 0 0.2 0.2 {}
 T {replica at half current: vbcm is the sink gate for outputs at vcm} 1600 -800 0 0 0.2 0.2 {}
