@@ -58,7 +58,8 @@ meas tran p2e_down when v(p2e)=$half fall=1 from=850n to=1250n
 meas tran p2eb_up when v(p2eb)=$half rise=1 from=850n to=1250n
 meas tran clk_up when v(clk)=$half rise=1 from=850n
 meas tran clk_down when v(clk)=$half fall=1 from=1250n
-meas tran strobe_up when v(strobe)=$half rise=1 from=1250n
+meas tran strobe_reset when v(strobe)=$half fall=1 from=850n
+meas tran strobe_up when v(strobe)=$half rise=1 from=850n
 meas tran strobe_down when v(strobe)=$half fall=1 from=1700n
 meas tran p2_next_down when v(p2)=$half fall=1 from=1700n
 
@@ -112,11 +113,31 @@ let skew[3] = 1e9*(p2eb_down-p2b_down)
 let early_rise_skew_ns = vecmax(abs(skew))
 echo "early_rise_skew_ns = $&early_rise_skew_ns"
 
-let strobe_delay_ns = (strobe_up - p1e_down)*1e9
-* strobe falls after p2 does
+* comparators decide a fixed delay into p1 and reset when p2 falls
+let strobe_delay_ns = (strobe_up - p1_up)*1e9
+let strobe_reset_ns = (strobe_reset - p2_down)*1e9
 let strobe_fall_ns = (strobe_down - p2_next_down)*1e9
 echo "strobe_delay_ns = $&strobe_delay_ns"
+echo "strobe_reset_ns = $&strobe_reset_ns"
 echo "strobe_fall_ns = $&strobe_fall_ns"
+
+* strobe held through the p1-to-p2 gap, and low from p2 falling to the delay
+let held_from = p1_down - 5n
+let held_to = p2_up + 5n
+meas tran strobe_gap_min min v(strobe) from=$&held_from to=$&held_to
+let reset_from = strobe_reset + 1n
+let reset_to = strobe_up - 1n
+meas tran strobe_reset_max max v(strobe) from=$&reset_from to=$&reset_to
+let strobe_held_across_gap = 0
+if strobe_gap_min > 0.9*supply
+  let strobe_held_across_gap = 1
+end
+let strobe_low_until_delay = 0
+if strobe_reset_max < 0.1*supply
+  let strobe_low_until_delay = 1
+end
+echo "strobe_held_across_gap = $&strobe_held_across_gap"
+echo "strobe_low_until_delay = $&strobe_low_until_delay"
 let clk_to_p2_ns = (p2_up - clk_down)*1e9
 echo "clk_to_p2_ns = $&clk_to_p2_ns"
 

@@ -31,53 +31,18 @@ xload_np dn_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 set num_threads=1
 option noinit
 let nominal = 0.7/4
-
-* decision: -10, +10, -10 mV overdrive around +vref/4, input moved while reset
-let vlow = 0.8 + (nominal - 0.01)/2
-let vhigh = 0.8 + (nominal + 0.01)/2
-alter @vinp[pwl] = [ 0 $&vlow 600n $&vlow 610n $&vhigh 1433n $&vhigh 1443n $&vlow ]
-let vlow = 0.8 - (nominal - 0.01)/2
-let vhigh = 0.8 - (nominal + 0.01)/2
-alter @vinn[pwl] = [ 0 $&vlow 600n $&vlow 610n $&vhigh 1433n $&vhigh 1443n $&vlow ]
-save v(vdd) v(strobe) v(dp) v(dn) v(inp) v(inn) i(vsupply) i(vrefp)
-tran 0.1n 2600n
-meas tran supply find v(vdd) at=1n
-let half = supply/2
-set half = $&half
-meas tran strobe_up2 when v(strobe)=$half rise=2
-meas tran dp_up when v(dp)=$half rise=1 from=900n
-meas tran strobe_up3 when v(strobe)=$half rise=3
-meas tran dp_down when v(dp)=$half fall=1 from=1700n
-let input_difference = v(inp) - v(inn)
-meas tran kick_high max input_difference from=925n to=1420n
-meas tran kick_low min input_difference from=925n to=1420n
-let kickback_mv = 1000*(kick_high - kick_low)
-echo "kickback_mv = $&kickback_mv"
-let rise_ns = (dp_up - strobe_up2)*1e9
-let fall_ns = (dp_down - strobe_up3)*1e9
-echo "decision_rise_ns = $&rise_ns"
-echo "decision_fall_ns = $&fall_ns"
-let decision_ns = rise_ns
-if fall_ns > rise_ns
-  let decision_ns = fall_ns
-end
-echo "decision_ns = $&decision_ns"
-
-* power: both comparators over two strobe periods; ladder current apart
-meas tran supply_avg avg i(vsupply) from=933.3n to=2600n
-meas tran ladder_avg avg i(vrefp) from=933.3n to=2600n
-let power_uw = -supply_avg*supply*1e6
-let ladder_ua = -ladder_avg*1e6
-echo "power_uw = $&power_uw"
-echo "ladder_ua = $&ladder_ua"
 set nominal = $&nominal
+save v(vdd) v(strobe) v(dp) v(dn) v(inp) v(inn) i(vsupply) i(vrefp)
 
-* thresholds: 12-step bisection on a held input, decision of the third strobe
+* thresholds: 12-step bisection over +/-80 mV on a held input, decision of the
+* third strobe; a search that never moves one bound prints no error
 foreach side 1 -1
-  let low = $side*$nominal - 0.04
-  let high = $side*$nominal + 0.04
+  let low = $side*$nominal - 0.08
+  let high = $side*$nominal + 0.08
   set low = $&low
   set high = $&high
+  set moved_low = 0
+  set moved_high = 0
   set step = 0
   while $step < 12
     let middle = ($low + $high)/2
@@ -87,33 +52,88 @@ foreach side 1 -1
     alter @vinn[pwl] = [ 0 $&level_n 1u $&level_n ]
     set middle = $&middle
     tran 0.2n 1800n
+    meas tran supply find v(vdd) at=1n
     if $side > 0
       meas tran q_final find v(dp) at=1795n
     else
       meas tran q_final find v(dn) at=1795n
     end
-    if q_final > $half
+    if q_final > supply/2
       set high = $middle
+      set moved_high = 1
     else
       set low = $middle
+      set moved_low = 1
     end
     let step = $step + 1
     set step = $&step
   end
-  let found = 1000*($low + $high)/2
-  let error = abs(found - $side*1000*$nominal)
+  let found = ($low + $high)/2
+  let found_mv = 1000*found
+  let error = found_mv - $side*1000*$nominal
+  let inside = $moved_low * $moved_high
   if $side > 0
-    echo "threshold_mv = $&found"
+    echo "threshold_mv = $&found_mv"
+    set threshold_p = $&found
     set error_p = $&error
+    set inside_p = $&inside
   else
-    echo "threshold_n_mv = $&found"
+    echo "threshold_n_mv = $&found_mv"
     set error_n = $&error
+    set inside_n = $&inside
   end
 end
-let threshold_error_mv = $error_p
-if $error_n > $error_p
-  let threshold_error_mv = $error_n
+
+if $inside_p * $inside_n > 0
+  * error against the nominal +/-175 mV, signed, then the worse magnitude
+  echo "threshold_error_p_mv = $error_p"
+  echo "threshold_error_n_mv = $error_n"
+  let threshold_error_mv = abs($error_p)
+  if abs($error_n) > abs($error_p)
+    let threshold_error_mv = abs($error_n)
+  end
+  echo "threshold_error_mv = $&threshold_error_mv"
+
+  * decision: -10, +10, -10 mV overdrive around the found +vref/4 threshold,
+  * input moved while reset
+  let vlow = 0.8 + ($threshold_p - 0.01)/2
+  let vhigh = 0.8 + ($threshold_p + 0.01)/2
+  alter @vinp[pwl] = [ 0 $&vlow 600n $&vlow 610n $&vhigh 1433n $&vhigh 1443n $&vlow ]
+  let vlow = 0.8 - ($threshold_p - 0.01)/2
+  let vhigh = 0.8 - ($threshold_p + 0.01)/2
+  alter @vinn[pwl] = [ 0 $&vlow 600n $&vlow 610n $&vhigh 1433n $&vhigh 1443n $&vlow ]
+  tran 0.1n 2600n
+  meas tran supply find v(vdd) at=1n
+  let half = supply/2
+  set half = $&half
+  meas tran strobe_up2 when v(strobe)=$half rise=2
+  meas tran dp_up when v(dp)=$half rise=1 from=900n
+  meas tran strobe_up3 when v(strobe)=$half rise=3
+  meas tran dp_down when v(dp)=$half fall=1 from=1700n
+  let input_difference = v(inp) - v(inn)
+  meas tran kick_high max input_difference from=925n to=1420n
+  meas tran kick_low min input_difference from=925n to=1420n
+  let kickback_mv = 1000*(kick_high - kick_low)
+  echo "kickback_mv = $&kickback_mv"
+  let rise_ns = (dp_up - strobe_up2)*1e9
+  let fall_ns = (dp_down - strobe_up3)*1e9
+  echo "decision_rise_ns = $&rise_ns"
+  echo "decision_fall_ns = $&fall_ns"
+  let decision_ns = rise_ns
+  if fall_ns > rise_ns
+    let decision_ns = fall_ns
+  end
+  echo "decision_ns = $&decision_ns"
+
+  * power: both comparators over two strobe periods; ladder current apart
+  meas tran supply_avg avg i(vsupply) from=933.3n to=2600n
+  meas tran ladder_avg avg i(vrefp) from=933.3n to=2600n
+  let power_uw = -supply_avg*supply*1e6
+  let ladder_ua = -ladder_avg*1e6
+  echo "power_uw = $&power_uw"
+  echo "ladder_ua = $&ladder_ua"
+else
+  echo "a threshold lies outside the search range: no threshold error or decision printed"
 end
-echo "threshold_error_mv = $&threshold_error_mv"
 .endc
 .end

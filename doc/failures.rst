@@ -152,3 +152,40 @@ returned 1 on 57,578 clock edges where every output was known. A check of the
 reduction XOR against ``1'bx``, or of each output alone, gives the right
 answer; the reset test must be written that way. Shown by the sequencer's
 scratch testbench and a ten-line reproduction.
+
+Generated devices placed off their grid
+---------------------------------------
+
+The first core layout placed each transistor by the centre of its bounding
+box. A generated pfet's box includes its nwell, which is not centred on the
+device, so the source and drain strips landed beside their contacts and Magic
+reported met1.2 errors. Devices are now placed by the generated cell's own
+bounding box. Shown by the Magic DRC of the first ``make layout``.
+
+Via stacks without metal enclosures
+-----------------------------------
+
+The script first drew each via with metal only over the cut, which gave about
+3,100 Magic errors (via.5a, met2.5, via2.4a, met3.4), and the m3 of each via2
+to via3 stack stayed under the 0.24 um2 minimum area (met3.6, 200 errors).
+Every contact now carries a metal pad and every stacked m3 piece is 0.7 um
+square. Shown by the Magic DRC of ``make layout``.
+
+Wide pfet fingers far from a tap
+--------------------------------
+
+With taps only in the guard rings, the 60 um fingers of the top current
+sources lay more than 15 um from an n-tap (LU.3, 29 errors). Tap columns now
+stand between neighbouring devices in both rows. Shown by the Magic DRC of
+``make layout``.
+
+Loop phase read a turn off on the extracted core
+------------------------------------------------
+
+On the extracted core the loop bench printed a 446.7 degree margin in
+amplify. The unwrapped phase starts at 10 kHz, where the 3 MOhm holds leave
+the loop gain near +/-180 degrees, and the extra parasitic phase there moved
+the unwrapping onto the next turn (266.7 degrees at the crossing instead of
+-93.3). Each phase is now brought to the turn on which it lies within 180
+degrees of -90 a decade below its crossing. Shown by the loop bench at tt on
+the extracted core.
