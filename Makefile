@@ -58,10 +58,11 @@ review-timing: all venv
 
 # each block's shortest bench at the crossings of the ranges that the five corners
 # leave out, outside CI; the results are kept in the design review
-CROSSING_BENCHES := ota_op startup switches comparator clkgen settle loop
+CROSSING_BENCHES := startup switches comparator clkgen settle loop
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high
 crossings: all venv
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/signoff/crossings
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+	signoff sim benches/crossings_headroom.toml ota_op --corner $(CROSSINGS) --out build/signoff/crossings_headroom
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -189,3 +189,83 @@ the unwrapping onto the next turn (266.7 degrees at the crossing instead of
 -93.3). Each phase is now brought to the turn on which it lies within 180
 degrees of -90 a decade below its crossing. Shown by the loop bench at tt on
 the extracted core.
+
+Clock beside the CMFB's floating plate in the drawn core
+--------------------------------------------------------
+
+The first core layout ran every OTA and CMFB net as a 0.4 um metal-2 track at
+a 1 um pitch in one channel, with p1b beside the refresh capacitor plate topp
+for about 340 um. Extraction gave 16.1 fF from p1b to topp against 0.9 fF to
+topn, so each cycle moved about 29 fC onto the common-mode loop, and the
+startup bench on the extracted core settled the output common mode 65.7 mV
+from vcm at tt (4.2 mV on the schematic). The clocks now run along the device
+rows behind a supply and a vss shield, every floating or high-impedance track
+lies between quiet ones, and each differential pair sits mirrored about one
+net. The largest clock coupling to a floating node is 0.56 fF, and the startup
+error on the extracted core is 2.80 mV at tt and 1.57 mV at ss. Shown by the
+startup bench at tt on the extracted core, before and after.
+
+Offset bench counted the held input twice
+-----------------------------------------
+
+The offset bench reported r(1)/(G - 1), which is 2 e0 + e/(G - 1) for a held
+input error e0 and a per-cycle error e. Mismatch sample 1 read -7.20 LSB while
+convert turned zero into code 506 for the same seed. The bench now reads the
+held zero input r(0) late in p1 of cycle 1 and reports (r(1) - r(0))/(G - 1);
+sample 1 reads -5.62 LSB. Shown by the offset bench at tt, 20 samples.
+
+Offset spread from the OTA's input offset
+-----------------------------------------
+
+On the corrected formula the 20 samples had a sigma of 3.24 LSB (3 sigma 9.72
+against 8). Scratch copies of each sample that removed one source at a time,
+with the same draws, gave the parts: the OTA's own input offset times about
+4.5 (fitted slope 4.48) carried 3.25 LSB of sigma, switch injection 0.24 and
+the comparators' kick 0.02. Within the OTA the input pair gave 0.77 mV, the top
+sources 0.37 mV and the sinks 0.29 mV over these seeds, which are a high draw
+(seeds 21 to 60 give 0.67 mV). The input pair went from 64/1 to 96/1 and the
+top sources and sinks from L = 4 to 6, which gave a sigma of 2.53 LSB (3 sigma
+bounds -7.83 to 7.36) on the schematic, with 61.4 mV of headroom left at ss,
+and phase margins 3 to 6 degrees lower. A pair of 104/1 gave 2.47 LSB; top
+sources at L = 8 left 45.1 mV of headroom at ss. Shown by the offset bench at
+tt, 20 samples, on copies of the OTA.
+
+Hand-run copies of a sample drew other mismatch
+-----------------------------------------------
+
+A copy of a mismatch sample's deck run by hand read -4.48 LSB for seed 1
+where the bench read -5.62. The sign-off run places an ``.spiceinit`` with
+``ngbehavior=hsa`` beside each deck, and without it ngspice draws the kit's
+mismatch differently. A scratch copy must keep that file beside it. Shown by a
+scratch copy of the offset bench, sample 1.
+
+Strobed decisions stepped over at the default truncation tolerance
+------------------------------------------------------------------
+
+The second attempt at the decision kick moved the strobe to a fixed delay
+after p1 rises: a kit poly resistor of 118 kOhm charges a 0.6 pF MIM capacitor
+into an inverter with L = 1 devices, and a three-input NAND of clk, p2b and the
+delayed p1 gives a strobe 28 to 53 ns after p1 over the corners and crossings,
+held across the p1-to-p2 gap. In the converter's transient at ss, 17 of 45
+decisions came out wrong. With trtol at 7 and a 5 ns step limit, ngspice
+crossed the strobe edge and the whole latch decision in one step, because no
+source edge lies near it; the old strobe fired 1.5 to 3.5 ns after a clock
+edge, where the steps are still small. A 100 fF load on the strobe, chgtol of
+1e-16, trtol of 3 and a 1 ns step limit left 18, 15, 6 and 1 wrong decisions;
+only trtol at 1 left none, at about 2.5 times the CPU time (convert 32 to 34
+minutes a corner against the 20-minute budget). With trtol at 1 the radix at
+ss moved by 1.9e-5 between sequencer delays of 0 and 2 ns (2.1e-3 before), but
+at ff_cold by 3.8e-4, and by 1.8e-4 to 4.0e-4 between calibration inputs of
++155 and +175 mV at tt. The clock generator keeps the strobe as p1e falls
+until a cheaper way to hold the step at the strobe is found. Shown by a probe
+run of the converter at ss and the review's timing runs on a scratch
+configuration.
+
+Comparator decision test voided mismatch samples
+------------------------------------------------
+
+The comparator bench tested its decision time with 10 mV of overdrive around
+the nominal +/-175 mV, and in 11 of 20 mismatch samples the comparator never
+toggled, which voided the runs. The bench now finds each threshold first and
+centres the decision test on it. Shown by the comparator bench over 20
+samples at tt.

@@ -240,19 +240,19 @@ row p [list \
     [list mpcmp  $pl 1.5 0.35 1 cmfb_out topp p1b] \
     [list mpvcmp $pl 1.5 0.35 1 vcm botp p2b] \
     [list mpvbp  $pl 1.5 0.35 1 vbcm topp p2b] \
-    [list mbp    $p 60 6 1 vdd vbp vbp] \
+    [list mbp    $p 60 5 1 vdd vbp vbp] \
     [list mbcp   $p 1.3 0.5 1 vdd vbcp vbcp] \
-    [list mreptop $p 60 6 2 vdd foldr vbp] \
+    [list mreptop $p 60 5 2 vdd foldr vbp] \
     [list mcaspp_a $p 40 0.5 1 foldp outp vbcp] \
     [list mcaspn_a $p 40 0.5 1 foldn outn vbcp] \
-    [list mtopp_a $p 60 6 2 vdd foldp vbp] \
-    [list mtopn_a $p 60 6 2 vdd foldn vbp] \
-    [list mtopn_b $p 60 6 2 vdd foldn vbp] \
-    [list mtopp_b $p 60 6 2 vdd foldp vbp] \
+    [list mtopp_a $p 60 5 2 vdd foldp vbp] \
+    [list mtopn_a $p 60 5 2 vdd foldn vbp] \
+    [list mtopn_b $p 60 5 2 vdd foldn vbp] \
+    [list mtopp_b $p 60 5 2 vdd foldp vbp] \
     [list mcaspn_b $p 40 0.5 1 foldn outn vbcp] \
     [list mcaspp_b $p 40 0.5 1 foldp outp vbcp] \
     [list mrepcp $p 40 0.5 1 foldr vbcm vbcp] \
-    [list mbp2   $p 60 6 1 vdd vbcn vbp] \
+    [list mbp2   $p 60 5 1 vdd vbcn vbp] \
     [list mpvbn  $pl 1.5 0.35 1 vbcm topn p2b] \
     [list mpvcmn $pl 1.5 0.35 1 vcm botn p2b] \
     [list mpcmn  $pl 1.5 0.35 1 cmfb_out topn p1b] \
@@ -269,8 +269,8 @@ row n [list \
     [list mbn2   $n 4 2 1 vss vbcp ibias] \
     [list mbcn   $n 0.58 0.5 1 vss vbcn vbcn] \
     [list mreptail $n 4 2 1 vss tailr ibias] \
-    [list msinkp_a $n 20 6 1 vss sinkp cmfb] \
-    [list msinkn_a $n 20 6 1 vss sinkn cmfb] \
+    [list msinkp_a $n 30 4 1 vss sinkp cmfb] \
+    [list msinkn_a $n 30 4 1 vss sinkn cmfb] \
     [list mcasnp_a $n 10 0.5 1 sinkp outp vbcn] \
     [list mcasnn_a $n 10 0.5 1 sinkn outn vbcn] \
     [list stack [list mdummy_a $n 16 1 1 vss vss vss] [list mdummy_c $n 16 1 1 vss vss vss]] \
@@ -279,12 +279,12 @@ row n [list \
     [list stack [list mdummy_b $n 16 1 1 vss vss vss] [list mdummy_d $n 16 1 1 vss vss vss]] \
     [list mcasnn_b $n 10 0.5 1 sinkn outn vbcn] \
     [list mcasnp_b $n 10 0.5 1 sinkp outp vbcn] \
-    [list msinkn_b $n 20 6 1 vss sinkn cmfb] \
-    [list msinkp_b $n 20 6 1 vss sinkp cmfb] \
+    [list msinkn_b $n 30 4 1 vss sinkn cmfb] \
+    [list msinkp_b $n 30 4 1 vss sinkp cmfb] \
     [list mtail  $n 4 2 4 vss tail ibias] \
     [list mrepin $nl 10 0.5 1 tailr foldr vbcn] \
     [list mrepcn $n 10 0.5 1 sinkr vbcm vbcn] \
-    [list mrepsink $n 20 6 1 vss sinkr vbcm] \
+    [list mrepsink $n 30 4 1 vss sinkr vbcm] \
     [list mnvbn  $nl 1.5 0.15 1 vbcm topn p2] \
     [list mnvcmn $nl 1.5 0.15 1 vcm botn p2] \
     [list mncmn  $nl 1.5 0.15 1 cmfb_out topn p1] \

@@ -13,18 +13,18 @@ C {devices/opin.sym} -1200 -700 0 0 {name=p6 lab=vbcm}
 C {devices/ipin.sym} -1200 -660 0 0 {name=p7 lab=ibias}
 C {devices/iopin.sym} -1200 -620 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -1200 -580 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MTOPP W=240 L=6 nf=4 mult=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MTOPP W=240 L=5 nf=4 mult=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -570 0 0 {name=l1 lab=foldp}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -630 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l4 lab=vdd}
-T {top source, 40 uA, L = 6 for offset, 61 mV headroom left at ss} 40 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MTOPN W=240 L=6 nf=4 mult=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {top source, 40 uA, L = 5 for offset within the headroom at ss and ff_cold} 40 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MTOPN W=240 L=5 nf=4 mult=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -570 0 0 {name=l5 lab=foldn}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 620 -630 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l8 lab=vdd}
-T {top source, 40 uA, L = 6 for offset, 61 mV headroom left at ss} 640 -620 0 0 0.2 0.2 {}
+T {top source, 40 uA, L = 5 for offset within the headroom at ss and ff_cold} 640 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MCASPP W=80 L=0.5 nf=2 mult=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l9 lab=outp}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l10 lab=vbcp}
@@ -49,18 +49,18 @@ C {devices/lab_pin.sym} 580 -100 0 0 {name=l22 lab=vbcn}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l23 lab=sinkn}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l24 lab=vss}
 T {cascode, 20 uA} 640 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MSINKP W=40 L=6 nf=2 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MSINKP W=60 L=4 nf=2 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l25 lab=sinkp}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l26 lab=cmfb}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l28 lab=vss}
-T {sink under cmfb, 20 uA, L = 6 for offset} 40 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MSINKN W=40 L=6 nf=2 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink under cmfb, 20 uA, wide for offset, short for headroom at ff} 40 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MSINKN W=60 L=4 nf=2 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l29 lab=sinkn}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l30 lab=cmfb}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l32 lab=vss}
-T {sink under cmfb, 20 uA, L = 6 for offset} 640 80 0 0 0.2 0.2 {}
+T {sink under cmfb, 20 uA, wide for offset, short for headroom at ff} 640 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MINP W=96 L=1 nf=6 mult=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -330 0 0 {name=l33 lab=foldp}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l34 lab=inp}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} -820 0 0 0 {name=l50 lab=ibias}
 C {devices/lab_pin.sym} -780 30 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} -780 0 0 0 {name=l52 lab=vss}
 T {unit} -760 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -800 -200 0 0 {name=MBP W=60 L=6 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -200 0 0 {name=MBP W=60 L=5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -780 -170 0 0 {name=l53 lab=vbp}
 C {devices/lab_pin.sym} -820 -200 0 0 {name=l54 lab=vbp}
 C {devices/lab_pin.sym} -780 -230 0 0 {name=l55 lab=vdd}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} -420 -200 0 0 {name=l62 lab=vbcp}
 C {devices/lab_pin.sym} -380 -230 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} -380 -200 0 0 {name=l64 lab=vdd}
 T {puts the top vsd 0.1 V above vdsat} -360 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MBP2 W=60 L=6 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MBP2 W=60 L=5 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l65 lab=vbcn}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l66 lab=vbp}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l67 lab=vdd}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l70 lab=vbcn}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l72 lab=vss}
 T {puts the sink vds 0.1 V above vdsat} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -600 0 0 {name=MREPTOP W=120 L=6 nf=2 mult=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -600 0 0 {name=MREPTOP W=120 L=5 nf=2 mult=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -570 0 0 {name=l73 lab=foldr}
 C {devices/lab_pin.sym} 1680 -600 0 0 {name=l74 lab=vbp}
 C {devices/lab_pin.sym} 1720 -630 0 0 {name=l75 lab=vdd}
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 1680 -100 0 0 {name=l90 lab=vbcn}
 C {devices/lab_pin.sym} 1720 -70 0 0 {name=l91 lab=sinkr}
 C {devices/lab_pin.sym} 1720 -100 0 0 {name=l92 lab=vss}
 T {half cascode} 1740 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MREPSINK W=20 L=6 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MREPSINK W=30 L=4 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l93 lab=sinkr}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l94 lab=vbcm}
 C {devices/lab_pin.sym} 1720 130 0 0 {name=l95 lab=vss}
