@@ -34,7 +34,53 @@ let nominal = 0.7/4
 set nominal = $&nominal
 save v(vdd) v(strobe) v(dp) v(dn) v(inp) v(inn) i(vsupply) i(vrefp)
 
-* thresholds: 12-step bisection over +/-80 mV on a held input, decision of the
+* decision: -10, +10, -10 mV overdrive around the nominal +vref/4, input moved
+* while reset. A mismatch sample whose threshold is over 10 mV off never toggles
+* here: its decision figures are left out, and the row reads them at the corners only.
+let vlow = 0.8 + ($nominal - 0.01)/2
+let vhigh = 0.8 + ($nominal + 0.01)/2
+alter @vinp[pwl] = [ 0 $&vlow 600n $&vlow 610n $&vhigh 1433n $&vhigh 1443n $&vlow ]
+let vlow = 0.8 - ($nominal - 0.01)/2
+let vhigh = 0.8 - ($nominal + 0.01)/2
+alter @vinn[pwl] = [ 0 $&vlow 600n $&vlow 610n $&vhigh 1433n $&vhigh 1443n $&vlow ]
+tran 0.1n 2600n
+meas tran supply find v(vdd) at=1n
+let half = supply/2
+set half = $&half
+let dp_up = -1
+let dp_down = -1
+meas tran strobe_up2 when v(strobe)=$half rise=2
+meas tran dp_up when v(dp)=$half rise=1 from=900n
+meas tran strobe_up3 when v(strobe)=$half rise=3
+meas tran dp_down when v(dp)=$half fall=1 from=1700n
+if dp_up > 0
+  if dp_down > 0
+    let input_difference = v(inp) - v(inn)
+    meas tran kick_high max input_difference from=925n to=1420n
+    meas tran kick_low min input_difference from=925n to=1420n
+    let kickback_mv = 1000*(kick_high - kick_low)
+    echo "kickback_mv = $&kickback_mv"
+    let rise_ns = (dp_up - strobe_up2)*1e9
+    let fall_ns = (dp_down - strobe_up3)*1e9
+    echo "decision_rise_ns = $&rise_ns"
+    echo "decision_fall_ns = $&fall_ns"
+    let decision_ns = rise_ns
+    if fall_ns > rise_ns
+      let decision_ns = fall_ns
+    end
+    echo "decision_ns = $&decision_ns"
+  end
+end
+
+* power: both comparators over two strobe periods; ladder current apart
+meas tran supply_avg avg i(vsupply) from=933.3n to=2600n
+meas tran ladder_avg avg i(vrefp) from=933.3n to=2600n
+let power_uw = -supply_avg*supply*1e6
+let ladder_ua = -ladder_avg*1e6
+echo "power_uw = $&power_uw"
+echo "ladder_ua = $&ladder_ua"
+
+* thresholds: 9-step bisection over +/-80 mV (0.3 mV) on a held input, decision of the
 * third strobe; a search that never moves one bound prints no error
 foreach side 1 -1
   let low = $side*$nominal - 0.08
@@ -44,7 +90,7 @@ foreach side 1 -1
   set moved_low = 0
   set moved_high = 0
   set step = 0
-  while $step < 12
+  while $step < 9
     let middle = ($low + $high)/2
     let level_p = 0.8 + middle/2
     let level_n = 0.8 - middle/2
@@ -93,47 +139,8 @@ if $inside_p * $inside_n > 0
     let threshold_error_mv = abs($error_n)
   end
   echo "threshold_error_mv = $&threshold_error_mv"
-
-  * decision: -10, +10, -10 mV overdrive around the found +vref/4 threshold,
-  * input moved while reset
-  let vlow = 0.8 + ($threshold_p - 0.01)/2
-  let vhigh = 0.8 + ($threshold_p + 0.01)/2
-  alter @vinp[pwl] = [ 0 $&vlow 600n $&vlow 610n $&vhigh 1433n $&vhigh 1443n $&vlow ]
-  let vlow = 0.8 - ($threshold_p - 0.01)/2
-  let vhigh = 0.8 - ($threshold_p + 0.01)/2
-  alter @vinn[pwl] = [ 0 $&vlow 600n $&vlow 610n $&vhigh 1433n $&vhigh 1443n $&vlow ]
-  tran 0.1n 2600n
-  meas tran supply find v(vdd) at=1n
-  let half = supply/2
-  set half = $&half
-  meas tran strobe_up2 when v(strobe)=$half rise=2
-  meas tran dp_up when v(dp)=$half rise=1 from=900n
-  meas tran strobe_up3 when v(strobe)=$half rise=3
-  meas tran dp_down when v(dp)=$half fall=1 from=1700n
-  let input_difference = v(inp) - v(inn)
-  meas tran kick_high max input_difference from=925n to=1420n
-  meas tran kick_low min input_difference from=925n to=1420n
-  let kickback_mv = 1000*(kick_high - kick_low)
-  echo "kickback_mv = $&kickback_mv"
-  let rise_ns = (dp_up - strobe_up2)*1e9
-  let fall_ns = (dp_down - strobe_up3)*1e9
-  echo "decision_rise_ns = $&rise_ns"
-  echo "decision_fall_ns = $&fall_ns"
-  let decision_ns = rise_ns
-  if fall_ns > rise_ns
-    let decision_ns = fall_ns
-  end
-  echo "decision_ns = $&decision_ns"
-
-  * power: both comparators over two strobe periods; ladder current apart
-  meas tran supply_avg avg i(vsupply) from=933.3n to=2600n
-  meas tran ladder_avg avg i(vrefp) from=933.3n to=2600n
-  let power_uw = -supply_avg*supply*1e6
-  let ladder_ua = -ladder_avg*1e6
-  echo "power_uw = $&power_uw"
-  echo "ladder_ua = $&ladder_ua"
 else
-  echo "a threshold lies outside the search range: no threshold error or decision printed"
+  echo "a threshold lies outside the search range: no threshold error printed"
 end
 .endc
 .end

@@ -201,3 +201,256 @@ stand in the pending list. The comparator strobed in the forced cycle sees
 +Vref/4 on its threshold, and its decision kicks the OTA input node through
 the hold loop before p1 ends (see Design failures, "Comparator kick carried
 into the amplify phase", with one reverted attempt).
+
+Review of the first cut
+-----------------------
+
+A third review read the first cut's netlists and its fresh-clone sign-off
+run, with mismatch samples of convert at tt and held-out conversions at three
+corners. Figures below are from the sign-off run of the drawn core named in
+each row, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The comparator's decision kick reaches the OTA input node 1.5 ns
+       before p1 falls and is carried into p2. The calibrated x moved by
+       2.1e-3 at ss with the sequencer 2 ns late and by 5.4e-4 over
+       calibration inputs of +155 to +195 mV at tt.
+     - serious
+     - Open. Two attempts, both reverted (see Design failures): the hold
+       switch on p1e raised the ff_cold hold error and the tt start-up
+       error; a strobe 28 to 53 ns after p1 rises met the delay target at
+       ss (1.9e-5) but not at ff_cold (3.8e-4), and only with the
+       truncation tolerance at 1, which costs 2.5 times the convert run.
+     - ``make review-timing``; pending rows ``review_sequencer_delay`` and
+       ``review_calibration_input``.
+   * - 15
+     - convert compared the calibrated x with 1/G from the same forced
+       residues, so a kick that moves both passed.
+     - serious
+     - convert and calibrate read r(1) of each level late in p1 of cycle 2
+       and take G as the mean r(1) step over the held-input step of two
+       level pairs whose d(1) agree (-0.6125 and -0.2625 V, +0.2625 and
+       +0.6125 V, so r(1) spans -0.525 to +0.525 V around the calibration's
+       +/-0.35 V). Row ``radix_error``: the calibrated x within 2e-4 of 1/G.
+     - ``tests/test_convert.py`` and ``tests/test_measure.py`` (known
+       gain of 1.99 against 1.995, both orders, missing r(1)). The row
+       misses at tt, ss and ff_cold (3.6e-4, 2.6e-4, 4.5e-4) and stands in
+       the pending list.
+   * - 16
+     - The offset bench reported r(1)/(G - 1), which is 2 e0 + e/(G - 1).
+       On that formula the 20 samples had a sigma of 4.15 LSB.
+     - serious
+     - The bench reads r(0) and reports (r(1) - r(0))/(G - 1). The spread
+       was traced seed by seed (table below): the OTA's own offset carried
+       3.25 of the 3.24 LSB sigma, so the input pair went to 96/1, the top
+       sources to L = 5 and the sinks to 60/4. Row ``offset_spread``.
+     - ``tests/test_offset.py`` (r(0) = 1 mV, r(1) = 4 mV at G = 2 gives
+       2.19 LSB); the offset bench over 20 samples.
+   * - 17
+     - At tt the loop gain is 2.0001 and x = 0.5 rebuilds the same codes,
+       so dc_linearity_typical passes with the calibration broken.
+     - serious
+     - calibrate converts five levels while the radix is searched and
+       prints ``radix_error``, ``inl_lsb`` and ``inl_x_half_lsb`` over
+       them. Row ``radix_error_mismatch`` over three samples at tt.
+     - The row misses in all three samples (6.3e-4 to 1.25e-3) and stands
+       in the pending list.
+   * - 18
+     - convert at ff_cold ran 21.7 minutes against 20.
+     - moderate
+     - Open. On the extracted core convert runs 27 to 38 minutes with eight
+       runs at once, and the whole CI 279 minutes of one thread.
+     - Pending row ``convert_cpu_time``.
+   * - 19
+     - The common-mode loop breaks between the CMFB output and the OTA's
+       ``cmfb`` pin, one net in a flat cell.
+     - serious
+     - swecyc_core brings ``cmfb_out`` and ``cmfb`` out apart; swecyc_adc
+       and the startup bench join them with a 5 fF wire load, the loop
+       bench through its injection source.
+     - pm_common_mode on the extracted core at every corner.
+   * - 20
+     - Extraction renumbers devices, so the ota_op bench's probes of
+       named transistors void its run on the extracted core.
+     - moderate
+     - ota_headroom runs on the leaves' schematics in its own
+       configuration (``signoff/headroom.toml``); the core's configuration
+       holds the OTA's gain at the core's ports.
+     - ota_headroom at every corner; core_gain on the extracted core.
+   * - 21
+     - The first drawn core ran p1b beside the CMFB's refresh plate for
+       340 um (16.1 fF), and the output common mode settled 65.7 mV off vcm
+       at tt on the extracted core.
+     - serious
+     - Clocks along the device rows behind a supply and a shield, floating
+       nets between quiet ones, pairs mirrored (largest clock coupling to a
+       floating node 0.56 fF).
+     - startup on the extracted core at every corner.
+
+Offset, seed by seed
+--------------------
+
+Scratch copies of each of the 20 samples of the offset bench removed one
+source at a time with the same draws (the unchanged copy reproduced every
+figure). The OTA part is the OTA's input offset read late in p1 times the
+plan's factor a0 + (a + b)/(G - 1) = 4.51. Figures in LSB, on the schematic
+with the first cut's OTA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Sigma over 20 samples
+   * - Offset, (r(1) - r(0))/(G - 1)
+     - 3.24
+   * - OTA input offset times 4.51
+     - 3.25 (fitted slope 4.48)
+   * - Switch injection
+     - 0.24
+   * - Comparator kick
+     - 0.02
+   * - Rest
+     - 0.06
+
+Within the OTA the input pair carried 0.77 mV, the top sources 0.37 mV and
+the sinks 0.29 mV. These 20 seeds are a high draw: seeds 21 to 60 give an OTA
+offset sigma of 0.67 mV, where the kit's matching constants predict 0.71 mV.
+With the resized OTA the schematic gave a sigma of 2.53 LSB on the same seeds.
+On the extracted core the draws differ from the schematic's, because the
+flattened netlist orders its devices otherwise, and the 20 samples gave a
+sigma of 2.05 LSB (3 sigma 6.15, worst 3.86 LSB). The row therefore holds
+with margin on this draw, but the first draw shows that a sigma near 2.5 LSB
+is possible for another set of 20 seeds.
+
+The offset of the first three samples matches the offset read from the
+converted code of a zero input in the same samples of calibrate, within the
+0.12 LSB resolution of the code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Offset bench
+     - Zero input converted
+   * - 1
+     - +0.17 LSB
+     - 0.00 LSB
+   * - 2
+     - -0.75 LSB
+     - -0.86 LSB
+   * - 3
+     - +0.07 LSB
+     - +0.12 LSB
+
+Comparator threshold over mismatch
+----------------------------------
+
+The comparator bench finds both thresholds by bisection on a held input and
+prints the worse error against +/-175 mV. Over 20 samples at tt the errors
+were 1.2 to 24.9 mV (mean 12.1, sigma 5.9 mV, 3 sigma about 30 mV), inside
+the plan's 40 mV. Row ``comparator_threshold`` holds each sample to 40 mV.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once, outside CI, on the
+extracted core with the resized OTA: ss at 1.98 V and -20 C, ff at 1.62 V and
+85 C, ss devices with low resistors and capacitors at 1.62 V and -20 C, and
+ff devices with high resistors and capacitors at 1.98 V and -20 C. Every row
+held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Limit
+     - ss, 1.98 V, -20 C
+     - ff, 1.62 V, 85 C
+     - ss, passives low
+     - ff, passives high
+   * - startup, cm_error_mv
+     - 20
+     - 2.96
+     - 5.07
+     - 1.71
+     - 3.49
+   * - settle, error_mv
+     - 0.5
+     - 0.062
+     - 0.015
+     - 0.054
+     - 0.082
+   * - loop, pm_amplify_deg
+     - 60
+     - 86.7
+     - 85.1
+     - 87.0
+     - 84.6
+   * - loop, pm_hold_deg
+     - 60
+     - 82.5
+     - 80.0
+     - 80.0
+     - 79.8
+   * - loop, pm_cm_deg
+     - 60
+     - 90.5
+     - 89.0
+     - 89.0
+     - 89.2
+   * - switches, worst_ron_c_ns
+     - 4
+     - 3.55
+     - 2.44
+     - 3.22
+     - 2.20
+   * - clkgen, nonoverlap_ns
+     - 2
+     - 4.11
+     - 4.05
+     - 5.84
+     - 3.11
+   * - clkgen, early_lead_ns
+     - 1
+     - 2.11
+     - 2.04
+     - 2.96
+     - 1.62
+   * - comparator, decision_ns
+     - 5
+     - 1.28
+     - 0.99
+     - 1.53
+     - 0.85
+   * - comparator, threshold_error_mv
+     - 40
+     - 1.86
+     - 7.21
+     - 1.86
+     - 7.99
+   * - ota_op, min_margin_mv (schematic)
+     - 50
+     - 73.2
+     - 75.7
+     - 69.9
+     - 58.7
+
+Blind spots
+-----------
+
+The held input on the extracted core sits 5.0 to 6.1 mV inside the input at
++/-0.6125 V over the corners (0.3 mV on the schematic), a gain error of about
+1% in the input sample that no row holds. The line fit and the radix rows do
+not see a gain error, and the offset bench's G, which it takes from the input
+step, reads about 1% low for the same reason (1.987 to 1.991 against 2.005 to
+2.010 from held values in calibrate), which moves its figure by about 1%. The
+cause is not traced yet.
