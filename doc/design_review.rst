@@ -207,8 +207,8 @@ Review of the first cut
 
 A third review read the first cut's netlists and its fresh-clone sign-off
 run, with mismatch samples of convert at tt and held-out conversions at three
-corners. Figures below are from the sign-off run of the drawn core named in
-each row, unless the row names another run.
+corners. Figures below are from the fresh-clone sign-off run of 2026-12-21 on
+the extracted core, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -267,8 +267,8 @@ each row, unless the row names another run.
    * - 18
      - convert at ff_cold ran 21.7 minutes against 20.
      - moderate
-     - Open. On the extracted core convert runs 27 to 38 minutes with eight
-       runs at once, and the whole CI 279 minutes of one thread.
+     - Open. On the extracted core convert runs 19 to 30 minutes with eight
+       runs at once, and the whole CI 255 minutes of one thread.
      - Pending row ``convert_cpu_time``.
    * - 19
      - The common-mode loop breaks between the CMFB output and the OTA's
@@ -356,7 +356,7 @@ Comparator threshold over mismatch
 
 The comparator bench finds both thresholds by bisection on a held input and
 prints the worse error against +/-175 mV. Over 20 samples at tt the errors
-were 1.2 to 24.9 mV (mean 12.1, sigma 5.9 mV, 3 sigma about 30 mV), inside
+were 1.1 to 24.8 mV (mean 12.1, sigma 5.9 mV, 3 sigma about 30 mV), inside
 the plan's 40 mV. Row ``comparator_threshold`` holds each sample to 40 mV.
 
 Crossings

@@ -38,23 +38,30 @@ and `spice/swecyc_adc.spice` join them. The sequencer is
 
 ## Results
 
-Every figure below is from the schematic (leaf cells with junction areas and
-estimated wire loads), made by `make test` (`signoff run signoff/swecyc.toml`)
-in a fresh clone on 2026-12-20, whose last line was SIGNOFF OPEN. No row is
-extracted yet, and the model and logic rows have nothing built yet. A figure
-over corners is the worst of the five corners (tt, ss, ss_hot, ff, ff_cold).
+The OTA, its CMFB and the capacitor array form swecyc_core, drawn by
+`layout/swecyc_core.tcl` (75,650 um2, 452 x 167 um) and simulated from its
+capacitance-only extraction in every bench that uses them. The switches, the
+comparators and the clock generator are schematics with junction areas and
+estimated wire loads, so the sign-off command labels every converter figure
+"on the schematic"; the From column below says what each figure rests on.
+Every figure is from `make test` in a fresh clone on 2026-12-21, whose last
+lines were SIGNOFF PASS for core.toml and headroom.toml and SIGNOFF OPEN for
+swecyc.toml. A figure over corners is the worst of tt, ss, ss_hot, ff and
+ff_cold.
+
+![swecyc_core layout](doc/swecyc_core_layout.png)
 
 | Row | Limit | Figure | From | Bench |
 |---|---|---|---|---|
-| dc_linearity_typical | at most 3 LSB from the best-fit line, tt | 0.00 LSB | schematic | convert, tt |
-| dc_linearity | at most 3 LSB, every corner | 0.73 LSB at ss | schematic | convert, each corner |
-| power | at most 0.7 mW, tt | 0.249 mW | schematic | convert, tt |
-| residue_settling | at most 0.5 mV at 330 ns, every corner | 0.29 mV at ff_cold | schematic | settle, each corner |
-| pm_amplify | at least 60 degrees, every corner | 84.4 degrees at ff_cold | schematic | loop, each corner |
-| pm_hold | at least 60 degrees, every corner | 79.3 degrees at ff_cold | schematic | loop, each corner |
-| pm_common_mode | at least 60 degrees, every corner | 89.1 degrees at ff_cold | schematic | loop, each corner |
-| startup | at most 20 mV, every corner | 6.6 mV at ff | schematic | startup, each corner |
-| offset | at most 8 LSB, each of 20 samples | 7.50 LSB (sample 15) | schematic | offset, tt, 20 mismatch samples |
+| dc_linearity_typical | at most 3 LSB from the best-fit line, tt | 0.61 LSB | extracted core | convert, tt |
+| dc_linearity | at most 3 LSB, every corner | 0.67 LSB at ss | extracted core | convert, each corner |
+| power | at most 0.7 mW, tt | 0.248 mW | extracted core | convert, tt |
+| residue_settling | at most 0.5 mV at 330 ns, every corner | 0.135 mV at ff_cold | extracted core | settle, each corner |
+| pm_amplify | at least 60 degrees, every corner | 83.1 degrees at ff_cold | extracted core | loop, each corner |
+| pm_hold | at least 60 degrees, every corner | 77.6 degrees at ff_cold | extracted core | loop, each corner |
+| pm_common_mode | at least 60 degrees, every corner | 88.9 degrees at ff_cold | extracted core | loop, each corner |
+| startup | at most 20 mV, every corner | 6.8 mV at ff | extracted core | startup, each corner |
+| offset | at most 8 LSB, each of 20 samples | 3.86 LSB (sample 6) | extracted core | offset, tt, 20 mismatch samples |
 | sndr | at least 57 dB, every corner | not built | model | pending |
 | sndr_stretch | at least 59 dB (stretch) | not built | model | pending |
 | model_match | at most 1.5 mV | not built | model | pending |
@@ -65,28 +72,36 @@ over corners is the worst of the five corners (tt, ss, ss_hot, ff, ff_cold).
 
 Rows of the project's own, from the design reviews, in the same run:
 
-| Row | Limit | Figure | Bench |
-|---|---|---|---|
-| ota_headroom | at least 50 mV above saturation | 59.7 mV at ff (79.6 at ss, 76.3 at ss_hot) | ota_op, each corner |
-| switch_time_constant | at most 4 ns | 3.32 ns at ss_hot | switches, each corner |
-| nonoverlap | at least 2 ns | 2.42 ns at ff_cold | clkgen, each corner |
-| early_lead | at least 1 ns | 1.25 ns at ff_cold | clkgen, each corner |
-| comparator_decision | at most 5 ns, 10 mV overdrive | 1.52 ns at ss | comparator, each corner |
-| zero_after_overload | at most 1 LSB | 0.13 LSB at ss | convert, each corner |
+| Row | Limit | Figure | From | Bench |
+|---|---|---|---|---|
+| radix_error | calibrated x within 2e-4 of 1/G of normal conversions, every corner | 4.5e-4 at ff_cold (3.6e-4 tt, 2.6e-4 ss): unmet, pending | extracted core | convert, each corner |
+| radix_error_mismatch | the same, each of 3 samples at tt | 1.25e-3 (sample 2): unmet, pending | extracted core | calibrate, 3 mismatch samples |
+| offset_spread | 3 sigma of the signed offset at most 8 LSB | 6.66 LSB (sigma 2.05) | extracted core | offset, tt, 20 mismatch samples |
+| comparator_threshold | at most 40 mV, each of 20 samples | 24.8 mV (sample 13) | schematic | comparator, tt, 20 mismatch samples |
+| comparator_decision | at most 5 ns, 10 mV overdrive | 1.52 ns at ss | schematic | comparator, each corner |
+| zero_after_overload | at most 1 LSB | 0.13 LSB at tt | extracted core | convert, each corner |
+| switch_time_constant | at most 4 ns | 3.32 ns at ss_hot | schematic | switches, each corner |
+| nonoverlap | at least 2 ns | 2.42 ns at ff_cold | schematic | clkgen, each corner |
+| early_lead | at least 1 ns | 1.25 ns at ff_cold | schematic | clkgen, each corner |
+| ota_headroom | at least 50 mV above saturation | 58.5 mV at ff_cold | schematic (headroom.toml) | ota_op, each corner |
+| core_gain | at least 60 dB at the core's ports | 72.1 dB at ff | extracted core (core.toml) | core_gain, each corner |
 
-The convert bench also prints the calibrated radix and the radix measured from
-the held residues of the two forced conversions. At tt both give G = 2.0001,
-within 3e-6 (`signoff sim signoff/swecyc.toml convert --corner tt`).
+The convert bench prints the calibrated radix, the codes rebuilt with x = 0.5,
+and `normal_g`, the loop gain of normal conversions from held residues. On the
+extracted core the calibrated x lies up to 4.5e-4 from 1/normal_g, and the
+cause is not traced yet (`signoff/pending`).
 
-CPU time of one convert run, from `signoff sim` on 2026-12-20:
+CPU time of the whole `.ci/run` in a fresh clone on 2026-12-21 was 255 minutes
+of one thread (user plus sys) and 43 minutes of wall time on 8 cores, over the
+200-minute aim; it is in the pending list with convert's run time:
 
-| Corner | Minutes of one thread |
+| Corner | Wall minutes of one convert run, eight runs at once |
 |---|---|
-| tt | 10.8 with the machine otherwise idle, 14.4 with four other runs |
-| ss | 14.1 with other runs |
-| ss_hot | 14.2 with other runs |
-| ff | 13.4 with other runs |
-| ff_cold | 21.7 with other runs, over the 20-minute budget; not yet timed alone |
+| tt | 20 |
+| ss | 20 |
+| ss_hot | 19 |
+| ff | 19 |
+| ff_cold | 30 |
 
 ## Use
 
@@ -97,12 +112,22 @@ Two commands set up and check everything on a fresh machine:
 | `make tb` | netlists the schematics, compiles the sequencer, and runs the convert bench at `CORNER` (tt by default): calibration, then the eight DC conversions, printing the codes, the line fit, the radix and the power |
 | `make test` | builds everything from source, runs the Python tests and `signoff run` on each configuration in `signoff/`, and fails on SIGNOFF FAIL or ERROR |
 
-`make calibrate CORNER=ss` runs the forcing sequence alone and prints the
-radix. `signoff sim signoff/swecyc.toml BENCH --corner CORNER` runs one bench
-at one corner.
+`make calibrate CORNER=ss` runs the forcing sequence and prints the radix.
+`signoff sim signoff/swecyc.toml BENCH --corner CORNER` runs one bench at one
+corner. `make layout lvs pex` draws the core in Magic, matches it against its
+leaves in netgen and simulates its extraction again; `make layout-png` redraws
+the picture above. `make crossings` runs each block's shortest bench at the
+crossings of the supply, temperature and passive ranges, outside CI.
+
+| Configuration | Kind | What it signs off |
+|---|---|---|
+| `signoff/swecyc.toml` | models | every specification row and the project's own rows, with the core extracted |
+| `signoff/core.toml` | analog | swecyc_core alone: DRC in KLayout and Magic, LVS in netgen, the core's gain, the planted layout fault |
+| `signoff/headroom.toml` | models | the OTA's device margins on the leaves' schematics, which extraction cannot probe |
 
 The project needs `signoff`, the sign-off command of this machine, together
-with ngspice 45, xschem, Icarus Verilog and the SKY130 kit under `PDK_ROOT`.
+with ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout and the SKY130
+kit under `PDK_ROOT`.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list `signoff/pending`,
 which CI prints.
