@@ -269,3 +269,14 @@ the nominal +/-175 mV, and in 11 of 20 mismatch samples the comparator never
 toggled, which voided the runs. The bench now finds each threshold first and
 centres the decision test on it. Shown by the comparator bench over 20
 samples at tt.
+
+Longer OTA sources ran out of headroom at ff
+--------------------------------------------
+
+The first resize for offset put the top sources and the sinks at L = 6. The
+sinks then kept only 36 mV above saturation at ff and the top sources 49 mV at
+ff_cold, against 50 mV, because a longer channel at the same current needs a
+larger vdsat while the cascode biases stay put. The sinks now take their area
+from width (60/4, lower vdsat) and the top sources and their bias devices take
+L = 5, which leaves 58.5 mV at ff_cold. Shown by the headroom configuration of
+a fresh-clone run and by ota_op at the five corners.
