@@ -120,7 +120,6 @@ foreach side 1 -1
   let inside = $moved_low * $moved_high
   if $side > 0
     echo "threshold_mv = $&found_mv"
-    set threshold_p = $&found
     set error_p = $&error
     set inside_p = $&inside
   else
