@@ -80,8 +80,8 @@ let ladder_ua = -ladder_avg*1e6
 echo "power_uw = $&power_uw"
 echo "ladder_ua = $&ladder_ua"
 
-* thresholds: 9-step bisection over +/-80 mV (0.3 mV) on a held input, decision of the
-* third strobe; a search that never moves one bound prints no error
+* thresholds: 8-step bisection over +/-80 mV (0.6 mV) on a held input, decision of the
+* second strobe; a search that never moves one bound prints no error
 foreach side 1 -1
   let low = $side*$nominal - 0.08
   let high = $side*$nominal + 0.08
@@ -90,19 +90,19 @@ foreach side 1 -1
   set moved_low = 0
   set moved_high = 0
   set step = 0
-  while $step < 9
+  while $step < 8
     let middle = ($low + $high)/2
     let level_p = 0.8 + middle/2
     let level_n = 0.8 - middle/2
     alter @vinp[pwl] = [ 0 $&level_p 1u $&level_p ]
     alter @vinn[pwl] = [ 0 $&level_n 1u $&level_n ]
     set middle = $&middle
-    tran 0.2n 1800n
+    tran 0.2n 1000n 0 0.5n
     meas tran supply find v(vdd) at=1n
     if $side > 0
-      meas tran q_final find v(dp) at=1795n
+      meas tran q_final find v(dp) at=995n
     else
-      meas tran q_final find v(dn) at=1795n
+      meas tran q_final find v(dn) at=995n
     end
     if q_final > supply/2
       set high = $middle

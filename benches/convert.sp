@@ -6,9 +6,11 @@ calibration, then eight DC conversions on transistors
 vstart start_source 0 pwl(0 0 'lead + 20.5 * period' 0 'lead + 20.5 * period + edge' {vdd})
 xrstart start_source cal_start sky130_fd_pr__res_generic_po w=0.5 l=10
 
-* one level a frame from the frame at edge 189; each level starts six clocks
-* before its frame's load and ends six after
-.param change = {lead + 184 * period}
+* ten levels converted while the radix is searched (frames at edges 69 to 177), then
+* two with the calibrated weights (edges 189 and 201), whose sequencer codes are checked
+* against the codes rebuilt from their trits. Each level starts six clocks before its
+* frame's load and ends six after.
+.param change = {lead + 64 * period}
 .param step = {12 * period}
 vinput input_source 0 pwl(0 0.175 change 0.175 'change + edge' -0.6125
 + 'change + step' -0.6125 'change + step + edge' -0.4375
@@ -19,13 +21,15 @@ vinput input_source 0 pwl(0 0.175 change 0.175 'change + edge' -0.6125
 + 'change + 6 * step' 0.2625 'change + 6 * step + edge' 0.4375
 + 'change + 7 * step' 0.4375 'change + 7 * step + edge' 0.6125
 + 'change + 8 * step' 0.6125 'change + 8 * step + edge' 0.70
-+ 'change + 9 * step' 0.70 'change + 9 * step + edge' 0)
++ 'change + 9 * step' 0.70 'change + 9 * step + edge' 0
++ 'change + 10 * step' 0 'change + 10 * step + edge' -0.35
++ 'change + 11 * step' -0.35 'change + 11 * step + edge' 0.35)
 
 .control
 set num_threads=1
 shell ln -sf "$ROOT/build/rtl/swecyc_sequencer.vvp" swecyc_sequencer.vvp
 save v(vdd) v(xdut.outp) v(xdut.outn) v(dp) v(dn) v(force) v(force_up) i(vvdd) i(vvrefp) i(vvcm) i(vvrefn)
-tran 1n 260.1u 0 5n
+tran 1n 180.1u 0 5n
 let period = 833.333e-9
 let lead = 50e-9
 let half = period / 2
@@ -50,9 +54,9 @@ meas tran r2_up find residue at=$&r2_up_at
 meas tran dp2_up find v(dp) at=$&d2_up_at
 meas tran dn2_up find v(dn) at=$&d2_up_at
 
-* power over the ten conversion frames, edges 189 to 309
-let power_from = lead + 190 * period
-let power_to = lead + 310 * period
+* power over the ten frames of the search, edges 65 to 185
+let power_from = lead + 65 * period
+let power_to = lead + 185 * period
 meas tran supply_avg avg i(vvdd) from=$&power_from to=$&power_to
 meas tran vrefp_avg avg i(vvrefp) from=$&power_from to=$&power_to
 meas tran vcm_avg avg i(vvcm) from=$&power_from to=$&power_to
@@ -77,8 +81,8 @@ echo "r2_up $&r2_up" >> convert.record
 echo "dp2_up $&dp2_up" >> convert.record
 echo "dn2_up $&dn2_up" >> convert.record
 
-* level windows, clock edges 183 + 12 (k - 1) to 195 + 12 (k - 1)
-let levels = vector(10)
+* level windows, clock edges 64 + 12 (k - 1) to 76 + 12 (k - 1)
+let levels = vector(12)
 let levels[0] = -0.6125
 let levels[1] = -0.4375
 let levels[2] = -0.2625
@@ -89,15 +93,17 @@ let levels[6] = 0.4375
 let levels[7] = 0.6125
 let levels[8] = 0.70
 let levels[9] = 0
+let levels[10] = -0.35
+let levels[11] = 0.35
 let index = 0
-while index < 10
+while index < 12
   let number = index + 1
-  let level_from = lead + (184 + 12 * index) * period + 2n
+  let level_from = lead + (64 + 12 * index) * period + 2n
   let level_to = level_from + 12 * period
   let value = levels[index]
   echo "level $&number $&level_from $&level_to $&value" >> convert.record
   * the input as held in p1 of the frame's cycle 1
-  let held_at = lead + (191 + 12 * index) * period + half - 15n
+  let held_at = lead + (71 + 12 * index) * period + half - 15n
   meas tran held find residue at=$&held_at
   echo "held $&number $&held" >> convert.record
   * its first residue r(1), held in p1 of cycle 2

@@ -225,11 +225,14 @@ the extracted core, unless the row names another run.
        2.1e-3 at ss with the sequencer 2 ns late and by 5.4e-4 over
        calibration inputs of +155 to +195 mV at tt.
      - serious
-     - Open. Two attempts, both reverted (see Design failures): the hold
-       switch on p1e raised the ff_cold hold error and the tt start-up
+     - Open after four attempts, all reverted (see Design failures): the
+       hold switch on p1e raised the ff_cold hold error and the tt start-up
        error; a strobe 28 to 53 ns after p1 rises met the delay target at
        ss (1.9e-5) but not at ff_cold (3.8e-4), and only with the
-       truncation tolerance at 1, which costs 2.5 times the convert run.
+       truncation tolerance at 1; a strobe held low through the forced
+       cycle left x moving by 3.5e-4 at ss; the early strobe with
+       simulator breakpoints at the strobe kept the same radix code at ss
+       but moved x by 2.1e-4 at ff_cold, for 16 to 24 % more convert CPU.
      - ``make review-timing``; pending rows ``review_sequencer_delay`` and
        ``review_calibration_input``.
    * - 15
@@ -243,8 +246,10 @@ the extracted core, unless the row names another run.
        +/-0.35 V). Row ``radix_error``: the calibrated x within 2e-4 of 1/G.
      - ``tests/test_convert.py`` and ``tests/test_measure.py`` (known
        gain of 1.99 against 1.995, both orders, missing r(1)). The row
-       misses at tt, ss and ff_cold (3.6e-4, 2.6e-4, 4.5e-4) and stands in
-       the pending list.
+       misses at four corners (worst 4.6e-4 at ff_cold) and stands in the
+       pending list: at the CI's truncation tolerance of 7 the residues
+       carry 0.1 to 1 mV of integration error; at 1 the row reads 6.9e-5
+       at tt, for twice the CPU (finding 22).
    * - 16
      - The offset bench reported r(1)/(G - 1), which is 2 e0 + e/(G - 1).
        On that formula the 20 samples had a sigma of 4.15 LSB.
@@ -267,9 +272,15 @@ the extracted core, unless the row names another run.
    * - 18
      - convert at ff_cold ran 21.7 minutes against 20.
      - moderate
-     - Open. On the extracted core convert runs 19 to 30 minutes with eight
-       runs at once, and the whole CI 255 minutes of one thread.
-     - Pending row ``convert_cpu_time``.
+     - convert converts its eight levels, the overload and zero while the
+       radix is searched, and checks the sequencer's own codes on two
+       levels after ``cal_done`` (216 clocks, was 312); the comparator
+       bench bisects its thresholds in 8 steps on the second strobe with a
+       0.5 ns step limit (thresholds within 2.4 mV of the 9-step search
+       over the 20 samples, 25 s a run against 100 s).
+     - convert at tt, ss, ss_hot, ff and ff_cold took 729, 713, 684, 698
+       and 1025 s of one thread (five runs at once on 8 cores); the CPU
+       total of ``.ci/run`` is in the README.
    * - 19
      - The common-mode loop breaks between the CMFB output and the OTA's
        ``cmfb`` pin, one net in a flat cell.
@@ -295,6 +306,28 @@ the extracted core, unless the row names another run.
        nets between quiet ones, pairs mirrored (largest clock coupling to a
        floating node 0.56 fF).
      - startup on the extracted core at every corner.
+   * - 22
+     - The radix rows hold x to 2e-4, about 0.14 mV in a residue, while
+       ngspice at the project's truncation tolerance of 7 leaves 0.1 to
+       1 mV of integration error in the residues (line-fit residuals of
+       the ten levels' r(1); chord gains from 1.999 to 2.029 at ff). The
+       rows then read the simulator, and a move of x between two runs, as
+       the review's timing check reads it, is partly noise.
+     - serious (blind spot)
+     - Open. trtol 1 brings the residuals under 0.08 mV and radix_error to
+       6.9e-5 at tt, but doubles convert; chgtol 1e-16 and larger step
+       limits at trtol 1 missed (Design failures).
+     - Pending rows ``radix_error`` and ``radix_error_mismatch``.
+   * - 23
+     - The plan says Ch reproduces the held residue within a few mV almost
+       at once. When p1 begins, Cs and Cf take the OTA output and the OTA
+       slews back: 266 mV off 4 ns after p1 rises at ss, 52 mV at 20 ns,
+       3 mV at 40 ns (282, 27 and 0.6 mV at ff_cold), so a strobe earlier
+       than about 30 ns would eat the 1.5-bit redundancy.
+     - moderate
+     - The strobe stays as p1e falls; any early strobe keeps at least
+       28 ns at ff_cold.
+     - Probe decks of the converter at ss and ff_cold at trtol 1.
 
 Offset, seed by seed
 --------------------

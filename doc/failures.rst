@@ -280,3 +280,53 @@ larger vdsat while the cascode biases stay put. The sinks now take their area
 from width (60/4, lower vdsat) and the top sources and their bias devices take
 L = 5, which leaves 58.5 mV at ff_cold. Shown by the headroom configuration of
 a fresh-clone run and by ota_op at the five corners.
+
+Radix check read the simulator's integration error
+--------------------------------------------------
+
+On the extracted core the calibrated x sat 3.6e-4 (tt) to 4.5e-4 (ff_cold)
+from 1/G of normal conversions. A straight-line fit of the ten levels' r(1)
+against their held inputs, with one reference step a trit value, left
+residuals of 0.1 to 1 mV at the project's truncation tolerance of 7 (chord
+gains from 1.999 to 2.029 at ff), while the forced step matched the fitted
+reference step within 0.1 mV. At trtol 1 the residuals fell under 0.08 mV and
+radix_error read 6.9e-5 at tt, but convert took 1601 s of one thread against
+about 650 s. Three attempts at a cheaper accuracy missed: chgtol 1e-16 at
+trtol 7 (1.1e-4 at tt, 1332 s), and trtol 1 with a 10 ns or a 20 ns step
+limit (2.7e-4 and 2.5e-4, 1248 s and 1299 s). None fits the CPU budget, so
+CI keeps trtol 7 and both radix rows stay in the pending list. Shown by
+convert at tt on scratch configurations, with other runs sharing the machine.
+
+Strobe inhibit in the forced cycle
+----------------------------------
+
+The third attempt at the decision kick kept the strobe as p1e falls and held
+it low through each forced cycle, so that the comparator sitting on its
+threshold at the calibration input makes no decision to kick with. Taken from
+the sequencer's force directly, the inhibit ended at the clk edge, while p2
+ends 8 ns later at ss: the comparators fired before p2e fell, Ch sampled their
+kick, both forced residues moved by 1 mV in opposite directions, and x missed
+1/G by 1.5e-3. Taken from the switches' p1 latch instead, the forced residues
+no longer carried a kick, but r(1) of the forced +1 conversion still moved by
+0.5 mV between sequencer delays of 0 and 2 ns at ss, and x by 3.5e-4 (trtol
+1). Reverted. Shown by convert at ss at both delays on scratch
+configurations.
+
+Early strobe guarded by simulator breakpoints
+---------------------------------------------
+
+The fourth attempt at the decision kick took the strobe 28 to 53 ns after p1
+rises again and kept ngspice's steps short at it from the bench alone:
+adc_bridge instances read the clock generator's delay ramp, and XSPICE square
+sources post temporary breakpoints (1 ns steps from the ramp's quarter level,
+0.25 ns from the delay inverter's fall to 2 ns after the strobe). Every
+strobed decision of a 45-decision probe came out right at trtol 7 (22 wrong
+at ss without the guard). The radix at ss was the same code at sequencer
+delays of 0 and 2 ns, but at ff_cold x moved by 2.1e-4, against the review's
+1e-4, and convert took 16 to 24 % more CPU (ff_cold 22.9 minutes, over the
+20-minute budget). A strobe from gates alone, 1.4 to 4.8 ns after p1, found
+the held residue up to 503 mV from its final value: when p1 begins, Cs and Cf
+take the OTA output and the OTA slews back, 52 mV off at 20 ns and 3 mV at
+40 ns at ss. Not adopted; the strobe stays as p1e falls. Shown by probe decks
+of the converter at ss, tt and ff_cold and by convert at ss and ff_cold at
+both delays on scratch configurations.

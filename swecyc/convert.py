@@ -8,6 +8,9 @@ from .records import post
 
 RADIX_BITS = 18
 EIGHT = 8
+# the eight levels, the overload and zero are converted during the radix search;
+# the levels after them are converted with the calibrated weights
+SEARCH_LEVELS = 10
 RADIX_AGREEMENT = 0.0005
 
 # level pairs whose first trits agree: r(1) runs from -0.525 to +0.175 V and
@@ -134,12 +137,20 @@ def figures(record_text, dump_text):
     record, levels, references, held, first = read_record(record_text)
     signals = vcd.read(dump_text)
     calibrated, radix, gain = calibration(record, signals)
-    results = conversions(signals, levels, calibrated)
+    if len(levels) <= SEARCH_LEVELS:
+        raise MeasureError(f"{len(levels)} levels in the record, {SEARCH_LEVELS} and one checked after calibration needed")
+    search, checked = levels[:SEARCH_LEVELS], levels[SEARCH_LEVELS:]
+    trits = [level_trits for level_trits, _ in level_frames(signals, search)]
+    codes = [measure.rebuild(level_trits, radix) for level_trits in trits]
     out = {"radix_x": radix, "radix_g": 1 / radix, "residue_g": gain}
-    for number, (value, code, trits) in enumerate(results, 1):
+    for number, (code, level_trits) in enumerate(zip(codes, trits), 1):
         out[f"code{number}"] = code
-        out[f"code{number}_x_half"] = measure.rebuild(trits, 0.5)
-    out["code_mismatches"] = sum(code != measure.rebuild(trits, radix) for _, code, trits in results)
+        out[f"code{number}_x_half"] = measure.rebuild(level_trits, 0.5)
+    # the sequencer's own codes, after calibration
+    results = conversions(signals, checked, calibrated)
+    for number, (_, code, _) in enumerate(results, SEARCH_LEVELS + 1):
+        out[f"code{number}"] = code
+    out["code_mismatches"] = sum(code != measure.rebuild(level_trits, radix) for _, code, level_trits in results)
 
     vdd, supply, bias = need(record, "vdd", "supply_current", "bias_current")
     out["power_mw"] = measure.power_mw(vdd, supply, bias, [(volts, amperes) for _, volts, amperes in references])
@@ -147,20 +158,14 @@ def figures(record_text, dump_text):
     if any(index not in held for index, _, _, _ in levels[:EIGHT]):
         raise MeasureError("record lacks the held input of a level")
     out["held_input_error_mv"] = 1e3 * max(abs(held[index] - value) for index, _, _, value in levels[:EIGHT])
-    if len(results) < EIGHT:
-        raise MeasureError(f"{len(results)} levels converted, {EIGHT} needed")
-    eight = results[:EIGHT]
-    out.update(radix_figures(radix, levels, held, first, [trits for _, _, trits in results]))
-    out["inl_x_half_lsb"] = measure.best_fit_deviation([value for value, _, _ in eight],
-                                                       [measure.rebuild(trits, 0.5) for _, _, trits in eight])
+    inputs = [value for _, _, _, value in search]
+    out.update(radix_figures(radix, search, held, first, trits))
+    out["inl_x_half_lsb"] = measure.best_fit_deviation(inputs[:EIGHT], [measure.rebuild(level_trits, 0.5) for level_trits in trits[:EIGHT]])
     if abs(radix - 1 / gain) > RADIX_AGREEMENT:
         out["radix_disagreement"] = radix - 1 / gain
         return out
-    inputs, codes = [value for value, _, _ in eight], [code for _, code, _ in eight]
-    out["inl_lsb"] = measure.best_fit_deviation(inputs, codes)
-    if len(results) > EIGHT + 1:
-        value, code, _ = results[EIGHT + 1]
-        out["zero_after_overload_lsb"] = abs(code - measure.best_fit_line(inputs, codes)(value))
+    out["inl_lsb"] = measure.best_fit_deviation(inputs[:EIGHT], codes[:EIGHT])
+    out["zero_after_overload_lsb"] = abs(codes[EIGHT + 1] - measure.best_fit_line(inputs[:EIGHT], codes[:EIGHT])(inputs[EIGHT + 1]))
     return out
 
 

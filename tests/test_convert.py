@@ -8,7 +8,7 @@ from swecyc.measure import MeasureError
 PERIOD = 1000e-9
 GAIN = 1.99
 STEP = 0.70
-LEVELS = [-0.6125, -0.4375, -0.2625, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0]
+LEVELS = [-0.6125, -0.4375, -0.2625, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0, -0.35, 0.35]
 
 
 def convert_trits(value, count=12, gain=GAIN):
@@ -128,8 +128,25 @@ def test_cal_error_fails():
 
 
 def test_sequencer_code_mismatch_is_counted():
-    clipped = sum(measure.rebuild(convert_trits(value), 1 / GAIN) + 3 > 1023 for value in LEVELS)
-    assert run(code_shift=3)["code_mismatches"] == len(LEVELS) - clipped
+    result = run(code_shift=3)
+    assert result["code_mismatches"] == len(LEVELS) - convert.SEARCH_LEVELS
+    assert result["code11"] == measure.rebuild(convert_trits(-0.35), 1 / GAIN) + 3
+    assert result["code1"] == measure.rebuild(convert_trits(LEVELS[0]), 1 / GAIN)
+
+
+def test_record_without_checked_level_fails():
+    dump = Dump(1 / GAIN, levels=LEVELS[:10])
+    with pytest.raises(MeasureError, match="checked after calibration"):
+        convert.figures(record(dump.levels), dump.text())
+
+
+def test_sequencer_codes_are_read_after_cal_done():
+    dump = Dump(1 / GAIN)
+    late = (5 + 12 * 11) * PERIOD
+    dump.set("cal_done_d", 2 * PERIOD, 0)
+    dump.set("cal_done_d", late, 1)
+    with pytest.raises(MeasureError, match="level 11 holds no frame"):
+        convert.figures(record(dump.levels), dump.text())
 
 
 def test_garbled_dump_fails():
@@ -148,8 +165,8 @@ def test_missing_record_line_fails():
 
 def test_level_without_frame_fails():
     dump = Dump(1 / GAIN)
-    levels = list(dump.levels) + [(11, 1.0, 1.1, 0.1)]
-    with pytest.raises(MeasureError, match="level 11"):
+    levels = list(dump.levels) + [(13, 1.0, 1.1, 0.1)]
+    with pytest.raises(MeasureError, match="level 13"):
         convert.figures(record(levels), dump.text())
 
 
@@ -172,7 +189,7 @@ def test_radix_error_needs_first_residues():
 
 
 def test_chord_levels_must_agree_in_first_trit():
-    levels = [-0.6125, -0.4375, -0.1, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0]
+    levels = [-0.6125, -0.4375, -0.1, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0, -0.35, 0.35]
     dump = Dump(1 / GAIN, levels=levels)
     with pytest.raises(MeasureError, match="no level at -0.2625"):
         convert.figures(record(dump.levels), dump.text())
