@@ -1,4 +1,4 @@
-calibration, then eight DC conversions on transistors
+calibration with eight DC conversions during the radix search, on transistors
 .include benches/converter.spice
 
 * calibration at +Vref/4 from the start; cal_start is first seen at edge 21, so

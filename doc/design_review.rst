@@ -232,7 +232,8 @@ the extracted core, unless the row names another run.
        truncation tolerance at 1; a strobe held low through the forced
        cycle left x moving by 3.5e-4 at ss; the early strobe with
        simulator breakpoints at the strobe kept the same radix code at ss
-       but moved x by 2.1e-4 at ff_cold, for 16 to 24 % more convert CPU.
+       but moved x by 2.1e-4 at ff_cold and by 2.4e-4 over the three
+       calibration inputs at tt, for 16 to 24 % more convert CPU.
      - ``make review-timing``; pending rows ``review_sequencer_delay`` and
        ``review_calibration_input``.
    * - 15
@@ -279,8 +280,8 @@ the extracted core, unless the row names another run.
        0.5 ns step limit (thresholds within 2.4 mV of the 9-step search
        over the 20 samples, 25 s a run against 100 s).
      - convert at tt, ss, ss_hot, ff and ff_cold took 729, 713, 684, 698
-       and 1025 s of one thread (five runs at once on 8 cores); the CPU
-       total of ``.ci/run`` is in the README.
+       and 1025 s of one thread (five runs at once on 8 cores); the whole
+       ``.ci/run`` took 165 minutes of one thread in a fresh clone.
    * - 19
      - The common-mode loop breaks between the CMFB output and the OTA's
        ``cmfb`` pin, one net in a flat cell.
@@ -315,8 +316,9 @@ the extracted core, unless the row names another run.
        the review's timing check reads it, is partly noise.
      - serious (blind spot)
      - Open. trtol 1 brings the residuals under 0.08 mV and radix_error to
-       6.9e-5 at tt, but doubles convert; chgtol 1e-16 and larger step
-       limits at trtol 1 missed (Design failures).
+       6.9e-5 at tt, but doubles convert; chgtol 1e-16 met it at tt for
+       1.8 times the CPU, and larger step limits at trtol 1 missed it
+       (Design failures).
      - Pending rows ``radix_error`` and ``radix_error_mismatch``.
    * - 23
      - The plan says Ch reproduces the held residue within a few mV almost

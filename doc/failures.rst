@@ -291,11 +291,12 @@ residuals of 0.1 to 1 mV at the project's truncation tolerance of 7 (chord
 gains from 1.999 to 2.029 at ff), while the forced step matched the fitted
 reference step within 0.1 mV. At trtol 1 the residuals fell under 0.08 mV and
 radix_error read 6.9e-5 at tt, but convert took 1601 s of one thread against
-about 650 s. Three attempts at a cheaper accuracy missed: chgtol 1e-16 at
-trtol 7 (1.1e-4 at tt, 1332 s), and trtol 1 with a 10 ns or a 20 ns step
-limit (2.7e-4 and 2.5e-4, 1248 s and 1299 s). None fits the CPU budget, so
-CI keeps trtol 7 and both radix rows stay in the pending list. Shown by
-convert at tt on scratch configurations, with other runs sharing the machine.
+729 s at trtol 7 (runs made under different loads). Three attempts at a
+cheaper accuracy: chgtol 1e-16 at trtol 7 met it at tt (1.1e-4) but took
+1332 s; trtol 1 with a 10 ns or a 20 ns step limit missed (2.7e-4 and
+2.5e-4, 1248 s and 1299 s). None fits the CPU budget, so CI keeps trtol 7 and both radix rows
+stay in the pending list. Shown by convert at tt on scratch configurations,
+with other runs sharing the machine.
 
 Strobe inhibit in the forced cycle
 ----------------------------------
@@ -322,11 +323,13 @@ sources post temporary breakpoints (1 ns steps from the ramp's quarter level,
 0.25 ns from the delay inverter's fall to 2 ns after the strobe). Every
 strobed decision of a 45-decision probe came out right at trtol 7 (22 wrong
 at ss without the guard). The radix at ss was the same code at sequencer
-delays of 0 and 2 ns, but at ff_cold x moved by 2.1e-4, against the review's
-1e-4, and convert took 16 to 24 % more CPU (ff_cold 22.9 minutes, over the
-20-minute budget). A strobe from gates alone, 1.4 to 4.8 ns after p1, found
+delays of 0 and 2 ns, but at ff_cold x moved by 2.1e-4 and at tt by 2.4e-4
+over calibration inputs of +155, +175 and +195 mV (x = 0.49909, 0.49884,
+0.49907), against the review's 1e-4, and convert took 16 to 24 % more CPU
+(ff_cold 22.9 minutes, over the 20-minute budget). A strobe from gates alone, 1.4 to 4.8 ns after p1, found
 the held residue up to 503 mV from its final value: when p1 begins, Cs and Cf
 take the OTA output and the OTA slews back, 52 mV off at 20 ns and 3 mV at
 40 ns at ss. Not adopted; the strobe stays as p1e falls. Shown by probe decks
 of the converter at ss, tt and ff_cold and by convert at ss and ff_cold at
-both delays on scratch configurations.
+both delays and calibrate at tt at the three inputs, on scratch
+configurations.

@@ -53,8 +53,8 @@ ff_cold.
 
 | Row | Limit | Figure | From | Bench |
 |---|---|---|---|---|
-| dc_linearity_typical | at most 3 LSB from the best-fit line, tt | 0.61 LSB | extracted core | convert, tt |
-| dc_linearity | at most 3 LSB, every corner | 0.67 LSB at ss | extracted core | convert, each corner |
+| dc_linearity_typical | at most 3 LSB from the best-fit line, tt | 0.31 LSB | extracted core | convert, tt |
+| dc_linearity | at most 3 LSB, every corner | 0.68 LSB at ff | extracted core | convert, each corner |
 | power | at most 0.7 mW, tt | 0.248 mW | extracted core | convert, tt |
 | residue_settling | at most 0.5 mV at 330 ns, every corner | 0.135 mV at ff_cold | extracted core | settle, each corner |
 | pm_amplify | at least 60 degrees, every corner | 83.1 degrees at ff_cold | extracted core | loop, each corner |
@@ -74,34 +74,42 @@ Rows of the project's own, from the design reviews, in the same run:
 
 | Row | Limit | Figure | From | Bench |
 |---|---|---|---|---|
-| radix_error | calibrated x within 2e-4 of 1/G of normal conversions, every corner | 4.5e-4 at ff_cold (3.6e-4 tt, 2.6e-4 ss): unmet, pending | extracted core | convert, each corner |
+| radix_error | calibrated x within 2e-4 of 1/G of normal conversions, every corner | 4.6e-4 at ff_cold (2.3e-4 tt, 8.2e-5 ss, 3.2e-4 ss_hot, 3.9e-4 ff): unmet, pending | extracted core | convert, each corner |
 | radix_error_mismatch | the same, each of 3 samples at tt | 1.25e-3 (sample 2): unmet, pending | extracted core | calibrate, 3 mismatch samples |
 | offset_spread | 3 sigma of the signed offset at most 8 LSB | 6.66 LSB (sigma 2.05) | extracted core | offset, tt, 20 mismatch samples |
-| comparator_threshold | at most 40 mV, each of 20 samples | 24.8 mV (sample 13) | schematic | comparator, tt, 20 mismatch samples |
+| comparator_threshold | at most 40 mV, each of 20 samples | 25.3 mV (sample 13) | schematic | comparator, tt, 20 mismatch samples |
 | comparator_decision | at most 5 ns, 10 mV overdrive | 1.52 ns at ss | schematic | comparator, each corner |
-| zero_after_overload | at most 1 LSB | 0.13 LSB at tt | extracted core | convert, each corner |
+| zero_after_overload | at most 1 LSB | 0.13 LSB at ss_hot and ff | extracted core | convert, each corner |
 | switch_time_constant | at most 4 ns | 3.32 ns at ss_hot | schematic | switches, each corner |
 | nonoverlap | at least 2 ns | 2.42 ns at ff_cold | schematic | clkgen, each corner |
 | early_lead | at least 1 ns | 1.25 ns at ff_cold | schematic | clkgen, each corner |
 | ota_headroom | at least 50 mV above saturation | 58.5 mV at ff_cold | schematic (headroom.toml) | ota_op, each corner |
 | core_gain | at least 60 dB at the core's ports | 72.1 dB at ff | extracted core (core.toml) | core_gain, each corner |
 
-The convert bench prints the calibrated radix, the codes rebuilt with x = 0.5,
-and `normal_g`, the loop gain of normal conversions from held residues. On the
-extracted core the calibrated x lies up to 4.5e-4 from 1/normal_g, and the
-cause is not traced yet (`signoff/pending`).
+The convert bench converts its eight levels, an overload and zero while the
+radix is searched, rebuilds their codes from the trits with the calibrated x,
+and checks the sequencer's own codes on two more levels after `cal_done`. It
+prints the calibrated radix, the codes rebuilt with x = 0.5, and `normal_g`,
+the loop gain of normal conversions from held residues. The calibrated x lies
+up to 4.6e-4 from 1/normal_g at the simulator's truncation tolerance of 7,
+where the residues carry 0.1 to 1 mV of integration error; at a tolerance of
+1 it lies 6.9e-5 from it at tt, for twice the CPU time (`signoff/pending`,
+and the design review's finding 22).
 
-CPU time of the whole `.ci/run` in a fresh clone on 2026-12-21 was 255 minutes
-of one thread (user plus sys) and 43 minutes of wall time on 8 cores, over the
-200-minute aim; it is in the pending list with convert's run time:
+CPU time of convert, one thread a run, five corners at once on 8 cores
+(scratch run of the committed deck, 2026-12-21):
 
-| Corner | Wall minutes of one convert run, eight runs at once |
+| Corner | CPU seconds of one convert run |
 |---|---|
-| tt | 20 |
-| ss | 20 |
-| ss_hot | 19 |
-| ff | 19 |
-| ff_cold | 30 |
+| tt | 729 |
+| ss | 713 |
+| ss_hot | 684 |
+| ff | 698 |
+| ff_cold | 1025 |
+
+The whole `.ci/run` in a fresh clone on 2026-12-21 took 165 minutes of one
+thread (user plus sys) and 33 minutes of wall time on 8 cores, within the
+200-minute budget.
 
 ## Use
 
@@ -109,7 +117,7 @@ Two commands set up and check everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make tb` | netlists the schematics, compiles the sequencer, and runs the convert bench at `CORNER` (tt by default): calibration, then the eight DC conversions, printing the codes, the line fit, the radix and the power |
+| `make tb` | netlists the schematics, compiles the sequencer, and runs the convert bench at `CORNER` (tt by default): calibration with the eight DC conversions made during the radix search, printing the codes, the line fit, the radix and the power |
 | `make test` | builds everything from source, runs the Python tests and `signoff run` on each configuration in `signoff/`, and fails on SIGNOFF FAIL or ERROR |
 
 `make calibrate CORNER=ss` runs the forcing sequence and prints the radix.
