@@ -164,6 +164,9 @@ def figures(record_text, dump_text):
     if abs(radix - 1 / gain) > RADIX_AGREEMENT:
         out["radix_disagreement"] = radix - 1 / gain
         return out
+    # the line fit stands for the sequencer's codes only while they agree
+    if out["code_mismatches"]:
+        return out
     out["inl_lsb"] = measure.best_fit_deviation(inputs[:EIGHT], codes[:EIGHT])
     out["zero_after_overload_lsb"] = abs(codes[EIGHT + 1] - measure.best_fit_line(inputs[:EIGHT], codes[:EIGHT])(inputs[EIGHT + 1]))
     return out
@@ -172,6 +175,9 @@ def figures(record_text, dump_text):
 def main(argv=None):
     result = post("convert", ["convert.record", "convert.vcd"], figures, argv)
     if result is None:
+        return 1
+    if "inl_lsb" not in result and result["code_mismatches"]:
+        print("convert: no inl_lsb: the sequencer's codes after calibration differ from the codes rebuilt from their trits")
         return 1
     if "inl_lsb" not in result:
         print(f"convert: no inl_lsb: calibrated x {result['radix_x']:.6f} and 1/G {1 / result['residue_g']:.6f} from the residues differ by more than {RADIX_AGREEMENT}")

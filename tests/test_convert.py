@@ -132,6 +132,7 @@ def test_sequencer_code_mismatch_is_counted():
     assert result["code_mismatches"] == len(LEVELS) - convert.SEARCH_LEVELS
     assert result["code11"] == measure.rebuild(convert_trits(-0.35), 1 / GAIN) + 3
     assert result["code1"] == measure.rebuild(convert_trits(LEVELS[0]), 1 / GAIN)
+    assert "inl_lsb" not in result
 
 
 def test_record_without_checked_level_fails():
