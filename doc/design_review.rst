@@ -275,13 +275,14 @@ the extracted core, unless the row names another run.
      - moderate
      - convert converts its eight levels, the overload and zero while the
        radix is searched, and checks the sequencer's own codes on two
-       levels after ``cal_done`` (216 clocks, was 312); the comparator
+       levels after ``cal_done``, printing no line fit when they differ
+       from the rebuilt codes (216 clocks, was 312); the comparator
        bench bisects its thresholds in 8 steps on the second strobe with a
        0.5 ns step limit (thresholds within 2.4 mV of the 9-step search
        over the 20 samples, 25 s a run against 100 s).
      - convert at tt, ss, ss_hot, ff and ff_cold took 729, 713, 684, 698
        and 1025 s of one thread (five runs at once on 8 cores); the whole
-       ``.ci/run`` took 165 minutes of one thread in a fresh clone.
+       ``.ci/run`` took 158 minutes of one thread in a fresh clone.
    * - 19
      - The common-mode loop breaks between the CMFB output and the OTA's
        ``cmfb`` pin, one net in a flat cell.

@@ -88,7 +88,8 @@ Rows of the project's own, from the design reviews, in the same run:
 
 The convert bench converts its eight levels, an overload and zero while the
 radix is searched, rebuilds their codes from the trits with the calibrated x,
-and checks the sequencer's own codes on two more levels after `cal_done`. It
+and checks the sequencer's own codes on two more levels after `cal_done`
+(with any difference it prints no line fit). It
 prints the calibrated radix, the codes rebuilt with x = 0.5, and `normal_g`,
 the loop gain of normal conversions from held residues. The calibrated x lies
 up to 4.6e-4 from 1/normal_g at the simulator's truncation tolerance of 7,
@@ -107,8 +108,8 @@ CPU time of convert, one thread a run, five corners at once on 8 cores
 | ff | 698 |
 | ff_cold | 1025 |
 
-The whole `.ci/run` in a fresh clone on 2026-12-21 took 165 minutes of one
-thread (user plus sys) and 33 minutes of wall time on 8 cores, within the
+The whole `.ci/run` in a fresh clone on 2026-12-21 took 158 minutes of one
+thread (user plus sys) and 28 minutes of wall time on 8 cores, within the
 200-minute budget.
 
 ## Use
