@@ -167,8 +167,9 @@ def figures(record_text, dump_text):
     # the line fit stands for the sequencer's codes only while they agree
     if out["code_mismatches"]:
         return out
-    out["inl_lsb"] = measure.best_fit_deviation(inputs[:EIGHT], codes[:EIGHT])
-    out["zero_after_overload_lsb"] = abs(codes[EIGHT + 1] - measure.best_fit_line(inputs[:EIGHT], codes[:EIGHT])(inputs[EIGHT + 1]))
+    eight_inputs, eight_codes = inputs[:EIGHT], codes[:EIGHT]
+    out["inl_lsb"] = measure.best_fit_deviation(eight_inputs, eight_codes)
+    out["zero_after_overload_lsb"] = abs(codes[EIGHT + 1] - measure.best_fit_line(eight_inputs, eight_codes)(inputs[EIGHT + 1]))
     return out
 
 
@@ -176,13 +177,13 @@ def main(argv=None):
     result = post("convert", ["convert.record", "convert.vcd"], figures, argv)
     if result is None:
         return 1
-    if "inl_lsb" not in result and result["code_mismatches"]:
-        print("convert: no inl_lsb: the sequencer's codes after calibration differ from the codes rebuilt from their trits")
-        return 1
-    if "inl_lsb" not in result:
+    if "inl_lsb" in result:
+        return 0
+    if "radix_disagreement" in result:
         print(f"convert: no inl_lsb: calibrated x {result['radix_x']:.6f} and 1/G {1 / result['residue_g']:.6f} from the residues differ by more than {RADIX_AGREEMENT}")
-        return 1
-    return 0
+    else:
+        print("convert: no inl_lsb: the sequencer's codes after calibration differ from the codes rebuilt from their trits")
+    return 1
 
 
 if __name__ == "__main__":
