@@ -282,7 +282,8 @@ the extracted core, unless the row names another run.
        over the 20 samples, 25 s a run against 100 s).
      - convert at tt, ss, ss_hot, ff and ff_cold took 729, 713, 684, 698
        and 1025 s of one thread (five runs at once on 8 cores); the whole
-       ``.ci/run`` took 158 minutes of one thread in a fresh clone.
+       ``.ci/run`` took 158 and 180 minutes of one thread in two fresh-clone
+       runs.
    * - 19
      - The common-mode loop breaks between the CMFB output and the OTA's
        ``cmfb`` pin, one net in a flat cell.

@@ -108,9 +108,10 @@ CPU time of convert, one thread a run, five corners at once on 8 cores
 | ff | 698 |
 | ff_cold | 1025 |
 
-The whole `.ci/run` in a fresh clone on 2026-12-21 took 158 minutes of one
-thread (user plus sys) and 28 minutes of wall time on 8 cores, within the
-200-minute budget.
+The whole `.ci/run` in a fresh clone on 2026-12-21 took 180 minutes of one
+thread (user plus sys) and 32 minutes of wall time on 8 cores, within the
+200-minute budget; an earlier fresh-clone run of the same benches took 158
+minutes.
 
 ## Use
 
