@@ -10,7 +10,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist rtl venv tb calibrate review-timing crossings test pytest signoff clean
+.PHONY: all netlist rtl venv tb calibrate power model-sndr review-timing crossings flow test pytest signoff clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -47,6 +47,18 @@ calibrate: all venv
 	signoff sim signoff/swecyc.toml calibrate --corner $(CORNER)
 	@cat $(RUNS).calibrate/spec/calibrate/$(CORNER)/post.log
 
+# power by block at CORNER, for the datasheet, outside CI
+power: all
+	signoff sim benches/power.toml power --corner $(CORNER) --out build/signoff/power
+	@grep -E '^(core|switches|comparators|clkgen|references|bias|total)_mw = |^window_us = ' build/signoff/power/spec/power/$(CORNER)/run.log
+
+# the model with its block parameters at CORNER, the 20 kHz tone and its spectrum
+model-sndr: all venv
+	signoff sim signoff/swecyc.toml model --corner $(CORNER) --samples 0
+	@grep -E '^(sndr_db|sfdr_db|enob|match_error_mv|noise_estimate_uv) =' $(RUNS).model/spec/model/$(CORNER)/command.log
+	$(PYTHON) -m swecyc.plots spectrum $(RUNS).model/spec/model/$(CORNER)/model.json build/model_sndr_$(CORNER).png $(CORNER)
+	@echo "spectrum: build/model_sndr_$(CORNER).png"
+
 # design review finding 1, outside CI: sequencer output delay 0 and 2 ns at the
 # corners of the shortest and longest non-overlap, and the calibration input moved
 # by 20 mV either way
@@ -63,6 +75,9 @@ CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_h
 crossings: all venv
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 	signoff sim benches/crossings_headroom.toml ota_op --corner $(CROSSINGS) --out build/signoff/crossings_headroom
+
+flow:
+	bash flow/run.sh build/flow
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

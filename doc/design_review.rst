@@ -491,3 +491,77 @@ not see a gain error, and the offset bench's G, which it takes from the input
 step, reads about 1% low for the same reason (1.987 to 1.991 against 2.005 to
 2.010 from held values in calibrate), which moves its figure by about 1%. The
 cause is not traced yet.
+
+Traced since: the plate of Ch that faces the OTA input couples 8.2 fF to Cf's
+bottom plate, which carries the output, and the output is shorted while Ch
+loads the input, so 0.78 % of Ch samples zero (Design failures, "Model lost
+the held input's coupling to the output"). The model carries it; it stays a
+gain error of the converter, whose full-scale inputs of +/-0.70 V convert to
+codes 5 and 1015 in the model at tt.
+
+Review of the model and the logic
+---------------------------------
+
+The model, its block benches, the sequencer's bench, reset test and flow were
+read against their runs. Figures are from the model bench at the five corners
+and two mismatch samples on scratch configurations of 2026-12-21, unless a row
+names the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - The kit draws an 11 x 11 um MIM unit with a sigma of 0.043 %
+       (4.7e-3 over the root of its area in um2), not the 0.25 % of the
+       second review. Cs moves by 0.02 % between mismatch samples, so the
+       40 samples of the dnl row barely move the radix; they move the OTA's
+       offset (0.5 to 0.7 mV) and the thresholds (by up to 12 mV in two
+       samples). A
+       calibration that failed under a wider capacitor spread would not show
+       there.
+     - moderate (blind spot)
+     - None in the circuit: the drawn core's couplings already put Cs/Cf at
+       1.006 (G = 2.004 at tt), so calibration is exercised at every
+       corner. The model's tests drive radix errors of known size; the
+       sequencer's bench covers G from 1.875 to 2.125.
+     - ``tests/test_model.py``; logic_bench; a probe deck of two MIM units
+       at three seeds.
+   * - 25
+     - The model's r(1) misses the transistors' by up to 4.05 mV at ff_cold
+       at the -0.69 V input, where the transistors' own r(1) moves by up to
+       2.9 mV between truncation tolerances of 7 and 1. The row then reads
+       the simulator as much as the model.
+     - serious (blind spot)
+     - Open after three attempts (Design failures, "Model missed the
+       transistor residue transfer").
+     - Pending row ``model_match``.
+   * - 26
+     - While Ch loads the input, the input port moves by up to 6 mV through
+       the bench's 1.1 kOhm source (at zero input), yet Ch's sample follows
+       the source within 0.3 mV. The transfer bench reads the input late in
+       the following hold, where the port has settled.
+     - minor
+     - Not traced.
+     - A probe of the transfer bench at tt.
+   * - 27
+     - The conversion in progress when ``cal_start`` is seen gives no code:
+       its twelfth trit falls in the first forced frame.
+     - minor
+     - None; the datasheet states it.
+     - logic_bench checks that no code appears there (25 cases).
+   * - 28
+     - The noise of the clocked circuit cannot be simulated: ngspice's
+       devices are silent in transient.
+     - moderate
+     - The model adds kT/C of each sampling (2 kT C_node / C_fb^2 at the
+       output) and the OTA's thermal noise from ``.noise`` (its
+       input-referred floor at 10 MHz over 4 beta^2 tau) in every phase,
+       an estimate; 0.22 to 0.31 mV rms input-referred over the corners,
+       inside the 0.30 mV budget except ff (0.305 mV).
+     - model bench at the five corners (``noise_estimate_uv``).

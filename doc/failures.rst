@@ -333,3 +333,56 @@ take the OTA output and the OTA slews back, 52 mV off at 20 ns and 3 mV at
 of the converter at ss, tt and ff_cold and by convert at ss and ff_cold at
 both delays and calibrate at tt at the three inputs, on scratch
 configurations.
+
+Model lost the held input's coupling to the output
+--------------------------------------------------
+
+The first model took the held input as the input itself, and its held r(0)
+came out 0.8 % above the transistors' at every level (5.7 mV at 0.69 V). The
+plate of Ch that faces the OTA input couples 8.2 fF to Cf's bottom plate, which
+carries the output, and while Ch loads the input the output is shorted, so
+that part of Ch samples zero instead of the input. The block benches now read
+each plate's couplings to the nets that carry the output apart (X's to Ch's
+far plate and to the output join Cf, 4.0 fF), and the model loads
+(Ch - Ch_out) v_in / Ch. Shown by the model's transfer bench at tt and an AC
+probe of the core's capacitances.
+
+A planted tap fault did not move the model
+------------------------------------------
+
+The first planted circuit fault for the model joined the comparators'
+threshold pair to the ladder one unit from each end (0.525 V of reference
+difference instead of 0.175 V). The StrongARM's second pair compresses so
+large a difference: the thresholds moved only to +/-226 mV, inside the 1.5-bit
+redundancy, and the model's SNDR stayed at 59.8 dB at tt. The fault kept is
+one that moves the model's capacitor ratio (flip-around units written into
+the sampling group of the layout's plan): the calibration then ends at an edge
+of its range, x = 0.5 is kept, and the model's SNDR falls to 9.8 dB. Shown by
+the model bench at tt and ff on a patched copy.
+
+Model missed the transistor residue transfer
+--------------------------------------------
+
+The model's held r(1) of nine inputs misses the transistors' by up to
+4.05 mV at ff_cold (at -0.69 V), 2.17 mV at ff, 2.06 mV at ss, 1.63 mV at
+ss_hot and 1.44 mV at tt, against the 1.5 mV row. Three attempts, none kept:
+
+- The transfer bench at a truncation tolerance of 1 instead of 7 moved the
+  transistors' r(1) at -0.69 V by up to 2.9 mV (tt) and left the worst at
+  3.29 mV (ss, at -0.69 V; 1.45 to 1.98 mV at the other corners), for 1.7
+  times the CPU. The largest residue carries the simulator's integration
+  error, as the radix rows found.
+- Held values taken as means over the last 100 ns of the hold instead of
+  single points moved by under 0.05 mV: the error is a lasting charge error
+  of the switching events, not noise.
+- At trtol 1 the misses split by the trit: about +1 mV for d = -1 and -1 mV
+  for d = +1. With d(1) forced to +1 at every level the miss stayed near
+  -0.3 to -1.0 mV whatever the comparators decided, so it follows the
+  reference step that Cs applies and not the comparators' kick (their
+  kick charge is 3.4 fC a trit at tt). The model's step, Cs/Cf times the
+  delivered Vref over the closed loop, is about 0.5 mV (0.07 %) larger than
+  the transistors'; its cause was not found.
+
+Row ``model_match`` stays pending. Shown by the model bench at the five
+corners and scratch transfer benches at trtol 1, with means, and with d(1)
+forced, at tt and ff_cold.

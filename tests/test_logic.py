@@ -1,0 +1,73 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNNER = ROOT / "benches" / "logic_reset.sh"
+SEQUENCER = ROOT / "rtl" / "swecyc_sequencer.sv"
+RADIX_RESET = "      radix <= 18'd131072;\n"
+# a temporary folder of its own, never a signoff run folder
+ENVIRONMENT = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+
+
+def run_reset_test(rtl, folder):
+    return subprocess.run(["bash", str(RUNNER), str(rtl)], cwd=folder, capture_output=True, text=True,
+                          env=ENVIRONMENT, timeout=120)
+
+
+def figure(result, name):
+    found = re.findall(rf"^{name} = (\d+)$", result.stdout, re.MULTILINE)
+    assert len(found) == 1, result.stdout + result.stderr
+    return int(found[0])
+
+
+def test_sequencer_leaves_no_output_unknown(tmp_path):
+    result = run_reset_test(SEQUENCER, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "unknown_outputs") == 0
+    # 34 output bits at 68 instants: reset, release and 60 edges
+    assert figure(result, "output_checks") == 34 * 68
+
+
+def test_radix_without_reset_is_caught(tmp_path):
+    text = SEQUENCER.read_text()
+    assert text.count(RADIX_RESET) == 1
+    planted = tmp_path / "swecyc_sequencer.sv"
+    planted.write_text("// deliberate test bug: the radix register has no reset value\n"
+                       + text.replace(RADIX_RESET, ""))
+    result = run_reset_test(planted, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "unknown_outputs") == 18
+
+
+def test_missing_sequencer_fails(tmp_path):
+    result = run_reset_test(tmp_path / "absent.sv", tmp_path)
+    assert result.returncode != 0
+    assert "unknown_outputs" not in result.stdout
+
+
+def test_sequencer_that_does_not_compile_fails(tmp_path):
+    broken = tmp_path / "swecyc_sequencer.sv"
+    text = SEQUENCER.read_text()
+    broken.write_text(text[: len(text) // 2])
+    result = run_reset_test(broken, tmp_path)
+    assert result.returncode != 0
+    assert "unknown_outputs" not in result.stdout
+
+
+@pytest.mark.parametrize("printed", ['$display("output_checks = 0");', ""], ids=["no checks", "no count"])
+def test_bench_without_checks_fails(tmp_path, printed):
+    count = '$display("output_checks = %0d", checks);'
+    bench = (ROOT / "benches" / "logic_reset.sv").read_text()
+    assert bench.count(count) == 1
+    copy = tmp_path / "benches"
+    copy.mkdir()
+    (copy / "logic_reset.sv").write_text(bench.replace(count, printed))
+    (copy / "logic_reset.sh").write_text(RUNNER.read_text())
+    result = subprocess.run(["bash", str(copy / "logic_reset.sh"), str(SEQUENCER)], cwd=tmp_path,
+                            capture_output=True, text=True, env=ENVIRONMENT,
+                            timeout=120)
+    assert result.returncode != 0
