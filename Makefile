@@ -10,7 +10,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist rtl venv tb calibrate power model-sndr review-timing crossings flow test pytest signoff clean
+.PHONY: all netlist rtl venv tb calibrate power model-sndr datasheet-plots review-timing crossings flow test pytest signoff clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -58,6 +58,10 @@ model-sndr: all venv
 	@grep -E '^(sndr_db|sfdr_db|enob|match_error_mv|noise_estimate_uv) =' $(RUNS).model/spec/model/$(CORNER)/command.log
 	$(PYTHON) -m swecyc.plots spectrum $(RUNS).model/spec/model/$(CORNER)/model.json build/model_sndr_$(CORNER).png $(CORNER)
 	@echo "spectrum: build/model_sndr_$(CORNER).png"
+
+# the datasheet's curves, drawn from the last make test
+datasheet-plots: venv
+	$(PYTHON) -m swecyc.plots datasheet build/signoff/swecyc/spec doc
 
 # design review finding 1, outside CI: sequencer output delay 0 and 2 ns at the
 # corners of the shortest and longest non-overlap, and the calibration input moved

@@ -8,9 +8,9 @@ residue at the OTA output while the flip-around capacitors sample it again,
 so every cycle passes through the same capacitors and the same two OTA
 configurations, and the loop has a single radix G. The sequencer measures
 x = 1/G at start-up by comparator-forcing foreground calibration and rebuilds
-each code as 512 + 512 sum d(k) x^k, so the design can use 250 fF capacitor
-units and a folded cascode of about 70 dB where an uncalibrated converter
-would need 72 dB at every corner.
+each code as 512 + 512 sum d(k) x^k, so the radix need not be exactly 2: the
+drawn core's capacitor couplings put it at 2.003 to 2.005 over the corners,
+with 250 fF capacitor units and a folded-cascode OTA of 73 to 75 dB.
 
 Block diagram
 -------------
@@ -173,3 +173,233 @@ last forced trit, at every P (the sequencer's bench). A calibration takes
 P = 8. The conversion in progress when ``cal_start`` is seen gives no code.
 A search that ends at either edge of its range raises ``cal_error`` and
 keeps x = 0.5.
+
+Model
+-----
+
+``swecyc/model.py`` is the converter as its charge equations, cycle by cycle,
+in the differential half circuit. With F(v) the OTA's differential input
+(offset included) that holds an output v, read from the OTA's DC transfer at
+the corner, the hold and amplify phases give
+
+.. code-block:: text
+
+   hold:     Ch v = Q_h + (C_hold + Cg) F(v) - Cg F_carried
+   amplify:  Cf v = (Cs + Cf) v_hold - Cs d Vref + (C_x + Cg) F(v) - Cg F(v_hold)
+
+where Q_h = Ch v_amplify for a residue and (Ch - Ch_out) v_in after a load,
+C_x and C_hold are all the capacitance of X and of Ch's input-side plate, Cg
+is the OTA input node's own, and F_carried is the OTA input left on Cg by the
+phase before (none after a load, which resets the node). Cf and Ch include the
+couplings of X and of Ch's plate to the nets that carry the output (Ch_out of
+Ch faces the output itself, which is shorted while Ch loads the input). Each
+phase settles for 400 ns, slewing at twice the OTA's largest output current
+over the phase's load and then with the loop's time constant. The comparators
+decide on the held value against their thresholds, and the trits decode as in
+the table above. The calibration and the code rebuild run the sequencer's own
+fixed-point arithmetic (``swecyc/sequencer.py``, bit for bit as the RTL).
+
+Every parameter comes from block simulations at the same corner or mismatch
+sample, in the same sign-off run (``benches/model_blocks.sp`` and
+``benches/model_comparators.sp`` on the extracted core and the switches' and
+comparators' schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Measured by
+   * - Cs, Cf, C_x, Ch, Ch_out, C_hold, Cg
+     - AC currents into held plates, each p/n pair driven in antiphase
+   * - F(v), offset included
+     - DC transfer from -0.90 to +0.90 V with bench servos on the input and
+       on ``cmfb``
+   * - Slewing current
+     - Operating point at 0.3 V of input
+   * - Time constants, amplify and hold
+     - Loop-gain crossings of a copy of the loop bench's configurations
+   * - Thermal noise density
+     - ``.noise``, input-referred, at 10 MHz
+   * - Thresholds
+     - Ten-step bisection of each comparator's decision
+   * - Vref
+     - Operating point of the references loaded by both ladders
+
+Noise is an estimate: ngspice's devices are silent in transient, so the model
+adds the kT/C of each sampling (2 kT C_node / C_fb^2 at the output) and the
+OTA's thermal noise (its density times (C_node / C_fb)^2 over four time
+constants) to every phase, as seeded Gaussian draws.
+
+Electrical characteristics
+--------------------------
+
+Every figure is from the sign-off run of ``.ci/run`` in a fresh clone on
+2026-12-21 (SIGNOFF OPEN for ``signoff/swecyc.toml``, whose open rows are
+listed in ``signoff/pending``), as the worst over tt, ss (1.62 V, -20 C),
+ss_hot (1.62 V, 85 C), ff (1.98 V, 85 C) and ff_cold (1.98 V, -20 C), or over
+the mismatch samples at tt. The core (OTA, CMFB, capacitors) is its
+capacitance-only extraction in every run; the switches, comparators and
+clock generator are schematics with junction areas and estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 16 12 16 12
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - From
+     - Bench
+   * - SNDR after calibration, 20 kHz at -0.5 dBFS
+     - at least 57 dB (stretch 59 dB)
+     - 59.17 dB (SFDR 83 dB, ENOB 9.54)
+     - ff
+     - model, extracted-core parameters
+     - model
+   * - Model against the transistors' r(1)
+     - at most 1.5 mV
+     - 4.05 mV, unmet
+     - ff_cold
+     - model and extracted core
+     - model
+   * - DNL after calibration
+     - at most 0.5 LSB
+     - 0.20 LSB
+     - sample 24 of 40
+     - model
+     - model_mismatch
+   * - Missing codes
+     - none
+     - 0
+     - 40 samples
+     - model
+     - model_mismatch
+   * - Eight DC conversions from the best-fit line, tt
+     - at most 3 LSB
+     - 0.31 LSB
+     - tt
+     - transistors
+     - convert
+   * - The same, every corner
+     - at most 3 LSB
+     - 0.68 LSB
+     - ff
+     - transistors
+     - convert
+   * - Residue settling, 330 ns
+     - at most 0.5 mV
+     - 0.135 mV
+     - ff_cold
+     - transistors
+     - settle
+   * - Phase margin, amplify / hold / common mode
+     - at least 60 degrees
+     - 83.1 / 77.6 / 88.9 degrees
+     - ff_cold
+     - transistors
+     - loop
+   * - Common mode 20 us after power-up
+     - at most 20 mV off vcm
+     - 6.8 mV
+     - ff
+     - transistors
+     - startup
+   * - Input-referred offset, uncorrected
+     - at most 8 LSB, each of 20 samples
+     - 3.86 LSB (3 sigma 6.66 LSB)
+     - sample 6
+     - transistors
+     - offset
+   * - Total power
+     - at most 0.7 mW at tt
+     - 0.248 mW
+     - tt
+     - transistors
+     - convert
+   * - Sequencer against the model's vectors
+     - no failed check
+     - 0 of 4371
+     - logic
+     - Icarus
+     - logic_bench
+   * - Outputs unknown after reset
+     - none
+     - 0 of 2312 checks
+     - logic
+     - Icarus
+     - logic_reset
+   * - Stock flow: route violations, setup and hold slack at the slow and
+       fast Liberty corners with 5 % derate
+     - none, at least 0 ns
+     - FLOW_FIGURES
+     - slow, fast
+     - sky130hd, routed
+     - logic_flow
+
+Input-referred noise, estimated from ``.noise`` and kT/C as the model section
+describes, is 0.22 to 0.31 mV rms over the corners (0.305 mV at ff, 0.26 mV at
+tt). The calibrated loop gain is 2.0034 to 2.0047 over the corners in the
+model; the capacitor couplings of the drawn core put Cs/Cf at 1.006 and the
+hold loses 0.78 % of the input to the output's coupling, so full scale
+(+/-0.70 V) converts to codes 3 to 12 and 1013 to 1022 over the 40 mismatch
+samples at tt (a span of about 1010 codes, a gain error of about 1.3 %, which
+the offset shifts). The
+project's own rows (radix error, switch time constants, non-overlap,
+comparator thresholds and decision time) are in the README.
+
+.. image:: model_transfer.png
+
+.. image:: model_spectrum.png
+
+.. image:: model_linearity.png
+
+Area and power
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Power at tt
+     - Power at ff
+   * - swecyc_core (OTA, CMFB, capacitors), drawn
+     - 75,650 um2 (452 x 167 um)
+     - 0.222 mW
+     - 0.249 mW
+   * - swecyc_switches
+     - schematic
+     - 0.001 mW
+     - 0.003 mW
+   * - swecyc_comparator, both
+     - schematic
+     - 0.0003 mW
+     - 0.0007 mW
+   * - swecyc_clkgen
+     - schematic
+     - 0.005 mW
+     - 0.012 mW
+   * - References (both comparators' ladders)
+     - 
+     - 0.003 mW
+     - 0.003 mW
+   * - Bias current
+     - 
+     - 0.018 mW
+     - 0.020 mW
+   * - swecyc_sequencer, sky130hd
+     - SEQ_AREA
+     - not simulated
+     - not simulated
+   * - Total (converter)
+     - 
+     - 0.248 mW
+     - 0.287 mW
+
+Power by block is from ``make power`` (``benches/power.sp``, six conversions
+across the range after a warm-up frame, a separate supply meter for each
+block) at tt and ff on the extracted core, 2026-12-21; its tt total agrees
+with convert's within 0.2 %.
+
+.. image:: swecyc_core_layout.png

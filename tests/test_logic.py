@@ -71,3 +71,65 @@ def test_bench_without_checks_fails(tmp_path, printed):
                             capture_output=True, text=True, env=ENVIRONMENT,
                             timeout=120)
     assert result.returncode != 0
+
+
+FLOW = ROOT / "flow" / "run.sh"
+RESULTS = "results/sky130hd/swecyc_sequencer/base"
+LOGS = "logs/sky130hd/swecyc_sequencer/base"
+
+
+def run_flow(folder, **settings):
+    environment = dict(ENVIRONMENT, **settings)
+    return subprocess.run(["bash", str(FLOW), str(folder / "run")], capture_output=True, text=True,
+                          env=environment, timeout=120)
+
+
+def stand_in_flow(folder, route_metrics):
+    # a flow that finishes at once and leaves the given files
+    home = folder / "flow_home"
+    home.mkdir()
+    steps = [f"mkdir -p $(WORK_HOME)/{RESULTS} $(WORK_HOME)/{LOGS}"]
+    steps += [f"echo x > $(WORK_HOME)/{RESULTS}/6_final.{kind}" for kind in ("odb", "spef")]
+    steps += [f"echo '{route_metrics}' > $(WORK_HOME)/{LOGS}/5_2_route.json"]
+    steps += [f"echo '{{\"finish__design__instance__count__stdcell\": 10, \"finish__design__core__area\": 5.0}}'"
+              f" > $(WORK_HOME)/{LOGS}/6_report.json"]
+    (home / "Makefile").write_text("finish:\n" + "".join(f"\t{step}\n" for step in steps))
+    return home
+
+
+def test_flow_without_run_folder_fails():
+    result = subprocess.run(["bash", str(FLOW)], capture_output=True, text=True, env=ENVIRONMENT, timeout=60)
+    assert result.returncode != 0
+    assert "run folder" in result.stderr
+
+
+def test_flow_without_liberty_fails(tmp_path):
+    result = run_flow(tmp_path, PDK_ROOT=str(tmp_path / "nokit"))
+    assert result.returncode != 0
+    assert "no Liberty file" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_flow_that_leaves_no_layout_fails(tmp_path):
+    home = tmp_path / "flow_home"
+    home.mkdir()
+    (home / "Makefile").write_text("finish:\n\ttrue\n")
+    result = run_flow(tmp_path, FLOW_HOME=str(home))
+    assert result.returncode != 0
+    assert "6_final.odb" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_flow_without_route_count_fails(tmp_path):
+    home = stand_in_flow(tmp_path, '{"detailedroute__route__wirelength": 1}')
+    result = run_flow(tmp_path, FLOW_HOME=str(home))
+    assert result.returncode != 0
+    assert "route_violations" not in result.stdout
+
+
+def test_flow_on_a_garbled_layout_prints_no_slack(tmp_path):
+    home = stand_in_flow(tmp_path, '{"detailedroute__route__drc_errors": 0}')
+    result = run_flow(tmp_path, FLOW_HOME=str(home))
+    assert result.returncode != 0
+    assert "slow timing session failed" in result.stderr
+    assert "slack" not in result.stdout

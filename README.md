@@ -38,7 +38,7 @@ and `spice/swecyc_adc.spice` join them. The sequencer is
 
 ## Results
 
-The OTA, its CMFB and the capacitor array form swecyc_core, drawn by
+The datasheet is `doc/datasheet.rst`. The OTA, its CMFB and the capacitor array form swecyc_core, drawn by
 `layout/swecyc_core.tcl` (75,650 um2, 452 x 167 um) and simulated from its
 capacitance-only extraction in every bench that uses them. The switches, the
 comparators and the clock generator are schematics with junction areas and
@@ -62,13 +62,14 @@ ff_cold.
 | pm_common_mode | at least 60 degrees, every corner | 88.9 degrees at ff_cold | extracted core | loop, each corner |
 | startup | at most 20 mV, every corner | 6.8 mV at ff | extracted core | startup, each corner |
 | offset | at most 8 LSB, each of 20 samples | 3.86 LSB (sample 6) | extracted core | offset, tt, 20 mismatch samples |
-| sndr | at least 57 dB, every corner | not built | model | pending |
-| sndr_stretch | at least 59 dB (stretch) | not built | model | pending |
-| model_match | at most 1.5 mV | not built | model | pending |
-| dnl | at most 0.5 LSB, 40 samples | not built | model | pending |
-| missing_codes | none, 40 samples | not built | model | pending |
-| logic_bench, logic_reset | no failure, no unknown output | not built | logic | pending |
-| flow_route and four slacks | no violation, no negative slack | not built | logic | pending |
+| sndr | at least 57 dB, every corner | 59.17 dB at ff | model, extracted-core parameters | model, each corner |
+| sndr_stretch | at least 59 dB (stretch) | 59.17 dB at ff | model | model, each corner |
+| model_match | at most 1.5 mV | 4.05 mV at ff_cold (1.44 mV tt): unmet, pending | model against extracted core | model, each corner |
+| dnl | at most 0.5 LSB, 40 samples | 0.20 LSB (sample 24) | model | model_mismatch, tt, 40 mismatch samples |
+| missing_codes | none, 40 samples | 0 | model | model_mismatch, tt, 40 mismatch samples |
+| logic_bench | no failed check | 0 of 4371 checks | logic | logic_bench |
+| logic_reset | no unknown output | 0 in 2312 checks | logic | logic_reset |
+| flow_route and four slacks | no violation, no negative slack | FLOW_RESULT | logic | logic_flow |
 
 Rows of the project's own, from the design reviews, in the same run:
 
@@ -97,21 +98,35 @@ where the residues carry 0.1 to 1 mV of integration error; at a tolerance of
 1 it lies 6.9e-5 from it at tt, for twice the CPU time (`signoff/pending`,
 and the design review's finding 22).
 
-CPU time of convert, one thread a run, five corners at once on 8 cores
-(scratch run of the committed deck, 2026-12-21):
+## Benches
 
-| Corner | CPU seconds of one convert run |
-|---|---|
-| tt | 729 |
-| ss | 713 |
-| ss_hot | 684 |
-| ff | 698 |
-| ff_cold | 1025 |
+Each bench runs at the five corners unless the table says otherwise. CPU time
+is of one `signoff sim BENCH --corner tt` run on one thread, with the core's
+extraction that the command makes first (2026-12-21; convert and calibrate
+from scratch runs of the committed decks, five at once on 8 cores).
 
-The whole `.ci/run` in a fresh clone on 2026-12-21 took 180 minutes of one
-thread (user plus sys) and 32 minutes of wall time on 8 cores, within the
-200-minute budget; an earlier fresh-clone run of the same benches took 158
-minutes.
+| Bench | What it runs | Rows | CPU a corner |
+|---|---|---|---|
+| convert | swecyc_adc with the sequencer in d_cosim: calibration, twelve DC levels, power | dc_linearity_typical, dc_linearity, power, radix_error, zero_after_overload | 684 to 1025 s (ff_cold) |
+| calibrate | the same with five levels, three mismatch samples at tt | radix_error_mismatch | about 660 s a sample |
+| settle | full-scale, d = 0 and near-zero residue steps in amplify and hold | residue_settling | 88 s |
+| loop | loop gain in amplify, hold and common mode (Middlebrook) | pm_amplify, pm_hold, pm_common_mode | 47 s |
+| startup | supply ramp from 0 V with clocks running | startup | 37 s |
+| offset | zero input loaded, held and amplified, 20 mismatch samples at tt | offset, offset_spread | 44 s a sample |
+| comparator | both comparators' thresholds and decision time, 20 mismatch samples at tt | comparator_threshold, comparator_decision | 27 s |
+| clkgen | phases and strobe, loaded by the switches and comparators | nonoverlap, early_lead | 56 s |
+| switches | on-resistance over the passed level | switch_time_constant | 32 s |
+| model | block benches at the corner, the transistors' residue transfer, then the model's 4096-point tone | sndr, sndr_stretch, model_match | 68 s |
+| model_mismatch | block benches of one mismatch sample, then the model's DNL by bisection, 40 samples at tt | dnl, missing_codes | 19 s a sample |
+| logic_bench | the sequencer in Icarus against the model's vectors, one run | logic_bench | 2 s |
+| logic_reset | the sequencer's reset in Icarus, bit by bit, one run | logic_reset | 1 s |
+| logic_flow | the stock OpenROAD flow on the sequencer (sky130hd, slow and fast corners), one run | flow_route and the four slacks | FLOW_CPU |
+
+The planted faults rerun their rows: fault_circuit (early_lead, clkgen at
+each corner), fault_circuit_model (sndr, model at each corner), fault_logic
+(logic_bench), and in `signoff/core.toml` the layout fault (LVS).
+
+CI_TOTAL
 
 ## Use
 
@@ -123,6 +138,10 @@ Two commands set up and check everything on a fresh machine:
 | `make test` | builds everything from source, runs the Python tests and `signoff run` on each configuration in `signoff/`, and fails on SIGNOFF FAIL or ERROR |
 
 `make calibrate CORNER=ss` runs the forcing sequence and prints the radix.
+`make model-sndr CORNER=ff` runs the model with the 20 kHz tone at a corner,
+prints SNDR, SFDR and ENOB and draws the spectrum into `build/`. `make power
+CORNER=tt` gives the power by block, outside CI. `make datasheet-plots` redraws
+the datasheet's curves from the last `make test`.
 `signoff sim signoff/swecyc.toml BENCH --corner CORNER` runs one bench at one
 corner. `make layout lvs pex` draws the core in Magic, matches it against its
 leaves in netgen and simulates its extraction again; `make layout-png` redraws
