@@ -3,9 +3,9 @@ Design review
 
 Two reviews read the specification and the plan before design work. The first
 found ten faults, the second three more cases. Each row gives the failing case,
-its severity, the fix, and the test or run that covers it. A run that does not
-exist yet is named as pending, and the matching row stands in the pending list
-of the sign-off configuration.
+its severity, the fix, and the test or run that covers it. A row that is not
+met is named as pending, and stands in the pending list of the sign-off
+configuration.
 
 First review
 ------------
@@ -65,20 +65,24 @@ First review
        57 dB row under 1 dB of margin.
      - serious
      - Cu = 250 fF, gm 370 uS at tt, noise budget 0.30 mV rms.
-     - Pending: the model's sndr row at ff and ss_hot with noise from
-       ``.noise``.
+     - The model's sndr row at every corner with noise from ``.noise``
+       (59.17 dB at ff, the worst; estimated noise 0.31 mV rms there);
+       ``tests/test_model.py`` injects 0.30 mV rms into an ideal converter
+       and finds its 59.49 dB within 0.25 dB.
    * - 7
      - A divider in the radix search needs about 470 clocks against 256.
      - moderate
      - Search x = 1/G by Horner's rule without a divider.
-     - Pending: the sequencer's self-checking bench.
+     - logic_bench: ``cal_done`` rises 126 clocks after the last forced
+       trit at P = 1, 2, 8 and 15.
    * - 8
      - The convert bench passes with calibration broken (0.66 to 1.8 LSB from
        the line with a wrong radix).
      - moderate
      - convert prints no figure without ``cal_done`` or with ``cal_error``, and
        prints the codes rebuilt with x = 0.5.
-     - The convert bench; the planted logic fault is pending.
+     - The convert bench; the planted logic fault (a reversed search) gives
+       704 failed checks in logic_bench.
    * - 9
      - The loop bench's operating point floats with the switches on.
      - moderate
@@ -283,7 +287,9 @@ the extracted core, unless the row names another run.
      - convert at tt, ss, ss_hot, ff and ff_cold took 729, 713, 684, 698
        and 1025 s of one thread (five runs at once on 8 cores); the whole
        ``.ci/run`` took 158 and 180 minutes of one thread in two fresh-clone
-       runs.
+       runs. With the model, the logic and its flow added, the last
+       fresh-clone run took 111 minutes (convert alone at tt: 305 s on a
+       quiet machine).
    * - 19
      - The common-mode loop breaks between the CMFB output and the OTA's
        ``cmfb`` pin, one net in a flat cell.
@@ -565,3 +571,13 @@ names the sign-off run.
        an estimate; 0.22 to 0.31 mV rms input-referred over the corners,
        inside the 0.30 mV budget except ff (0.305 mV).
      - model bench at the five corners (``noise_estimate_uv``).
+   * - 29
+     - The sequencer's two chained 30 x 23 multipliers make 8,517 logic
+       cells (181,329 um2 of core at 44 % utilization, over twice the drawn
+       analog core), and the stock flow takes 29 minutes of one thread, most
+       of it in detailed routing, about a sixth of CI's budget.
+     - moderate
+     - None yet. One multiplier would keep the search within 256 clocks
+       (14 iterations of 15 multiply-adds and 11 weights, 221 clocks) at
+       about half the area.
+     - logic_flow (1760 s of one thread).

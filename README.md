@@ -69,7 +69,7 @@ ff_cold.
 | missing_codes | none, 40 samples | 0 | model | model_mismatch, tt, 40 mismatch samples |
 | logic_bench | no failed check | 0 of 4371 checks | logic | logic_bench |
 | logic_reset | no unknown output | 0 in 2312 checks | logic | logic_reset |
-| flow_route and four slacks | no violation, no negative slack | FLOW_RESULT | logic | logic_flow |
+| flow_route and four slacks | no violation, no negative slack | 0 violations; setup 326.7 / 330.8 ns, hold 0.384 / 0.128 ns (slow / fast) | sky130hd, routed | logic_flow |
 
 Rows of the project's own, from the design reviews, in the same run:
 
@@ -102,12 +102,14 @@ and the design review's finding 22).
 
 Each bench runs at the five corners unless the table says otherwise. CPU time
 is of one `signoff sim BENCH --corner tt` run on one thread, with the core's
-extraction that the command makes first (2026-12-21; convert and calibrate
-from scratch runs of the committed decks, five at once on 8 cores).
+extraction that the command makes first (2026-12-21, beside one OpenROAD job;
+convert alone on a quiet machine, calibrate from a scratch run of three
+samples at once). CPU time grows with the load of the machine: five convert
+runs at once on 8 cores took 684 to 1025 s each.
 
 | Bench | What it runs | Rows | CPU a corner |
 |---|---|---|---|
-| convert | swecyc_adc with the sequencer in d_cosim: calibration, twelve DC levels, power | dc_linearity_typical, dc_linearity, power, radix_error, zero_after_overload | 684 to 1025 s (ff_cold) |
+| convert | swecyc_adc with the sequencer in d_cosim: calibration, twelve DC levels, power | dc_linearity_typical, dc_linearity, power, radix_error, zero_after_overload | 305 s |
 | calibrate | the same with five levels, three mismatch samples at tt | radix_error_mismatch | about 660 s a sample |
 | settle | full-scale, d = 0 and near-zero residue steps in amplify and hold | residue_settling | 88 s |
 | loop | loop gain in amplify, hold and common mode (Middlebrook) | pm_amplify, pm_hold, pm_common_mode | 47 s |
@@ -120,13 +122,17 @@ from scratch runs of the committed decks, five at once on 8 cores).
 | model_mismatch | block benches of one mismatch sample, then the model's DNL by bisection, 40 samples at tt | dnl, missing_codes | 19 s a sample |
 | logic_bench | the sequencer in Icarus against the model's vectors, one run | logic_bench | 2 s |
 | logic_reset | the sequencer's reset in Icarus, bit by bit, one run | logic_reset | 1 s |
-| logic_flow | the stock OpenROAD flow on the sequencer (sky130hd, slow and fast corners), one run | flow_route and the four slacks | FLOW_CPU |
+| logic_flow | the stock OpenROAD flow on the sequencer (sky130hd, slow and fast corners), one run | flow_route and the four slacks | 1760 s |
 
 The planted faults rerun their rows: fault_circuit (early_lead, clkgen at
 each corner), fault_circuit_model (sndr, model at each corner), fault_logic
 (logic_bench), and in `signoff/core.toml` the layout fault (LVS).
 
-CI_TOTAL
+The whole `.ci/run` in a fresh clone on 2026-12-21 took 34 minutes of wall
+time on 8 cores and 111 minutes of one thread (user plus sys, as bash's `time`
+gives it), within the 200-minute budget; the logic flow is 29 minutes of it.
+An earlier fresh-clone run the same day, without the flow and with other jobs
+on the machine, took 133 minutes.
 
 ## Use
 
@@ -140,7 +146,8 @@ Two commands set up and check everything on a fresh machine:
 `make calibrate CORNER=ss` runs the forcing sequence and prints the radix.
 `make model-sndr CORNER=ff` runs the model with the 20 kHz tone at a corner,
 prints SNDR, SFDR and ENOB and draws the spectrum into `build/`. `make power
-CORNER=tt` gives the power by block, outside CI. `make datasheet-plots` redraws
+CORNER=tt` gives the power by block, outside CI, and `make flow` runs the
+sequencer's stock OpenROAD flow into `build/flow` (29 minutes of one thread). `make datasheet-plots` redraws
 the datasheet's curves from the last `make test`.
 `signoff sim signoff/swecyc.toml BENCH --corner CORNER` runs one bench at one
 corner. `make layout lvs pex` draws the core in Magic, matches it against its
@@ -155,8 +162,9 @@ crossings of the supply, temperature and passive ranges, outside CI.
 | `signoff/headroom.toml` | models | the OTA's device margins on the leaves' schematics, which extraction cannot probe |
 
 The project needs `signoff`, the sign-off command of this machine, together
-with ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout and the SKY130
-kit under `PDK_ROOT`.
+with ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with
+its flow scripts under `FLOW_HOME`, Yosys and the SKY130 kit under `PDK_ROOT`;
+the venv takes numpy, scipy, pytest and matplotlib from PyPI.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list `signoff/pending`,
 which CI prints.
