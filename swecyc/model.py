@@ -2,17 +2,16 @@
 
 import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from . import sequencer
-from .measure import LSB, VREF, MeasureError
+from .measure import VREF, MeasureError
+from .sequencer import FORCED_TRITS, NORMAL_TRITS
 
 BOLTZMANN = 1.380649e-23
-NORMAL_TRITS = 12
-FORCED_TRITS = 16
 CALIBRATION_INPUT = VREF / 4
 
 # each phase from the OTA's first move to the sampling plate opening (p2e or p1e)
@@ -51,7 +50,6 @@ class Blocks:
     threshold_down: float
     vref: float = VREF
     temperature_c: float = 27.0
-    source: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.ota_output_v = np.asarray(self.ota_output_v, dtype=float)
@@ -202,7 +200,7 @@ def blocks_from(values):
                   slew_current=positive["slew_current_a"], tau_amplify=positive["tau_amplify_s"],
                   tau_hold=positive["tau_hold_s"], noise_density=positive["noise_density_v2_hz"],
                   threshold_up=number("threshold_up_v"), threshold_down=number("threshold_down_v"),
-                  vref=positive["vref_v"], temperature_c=number("temperature_c"), source=dict(values))
+                  vref=positive["vref_v"], temperature_c=number("temperature_c"))
 
 
 def load_blocks(path):
@@ -346,10 +344,6 @@ def tone(count=RECORD, cycles=TONE_CYCLES, level_dbfs=TONE_LEVEL_DBFS, vref=VREF
     """Differential input samples of a coherent sine; full scale is +/-Vref."""
     amplitude = vref * 10 ** (level_dbfs / 20)
     return amplitude * np.sin(2 * np.pi * cycles * np.arange(count) / count)
-
-
-def tone_frequency(count=RECORD, cycles=TONE_CYCLES):
-    return cycles * SAMPLE_RATE / count
 
 
 def spectrum(codes, cycles=TONE_CYCLES):

@@ -2,7 +2,6 @@
 
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -56,10 +55,7 @@ def read_transfer(text):
 def run_transfer(directory):
     deck = directory / "transfer.sp"
     deck.write_text(transfer_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
-    (directory / "transfer.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"transfer deck: ngspice exit {result.returncode}, see transfer.log")
+    block_benches.run_ngspice(deck)
     record = directory / "transfer.record"
     if not record.exists():
         raise MeasureError("transfer deck wrote no record, see transfer.log")
