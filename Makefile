@@ -39,13 +39,12 @@ RUNS := build/signoff/swecyc.sim
 
 include layout/layout.mk
 
-tb: all venv
-	signoff sim signoff/swecyc.toml convert --corner $(CORNER)
-	@cat $(RUNS).convert/spec/convert/$(CORNER)/post.log
-
-calibrate: all venv
-	signoff sim signoff/swecyc.toml calibrate --corner $(CORNER)
-	@cat $(RUNS).calibrate/spec/calibrate/$(CORNER)/post.log
+# print the bench's results whatever its rows, then leave with its status
+tb calibrate: all venv
+	@bench=$(if $(filter tb,$@),convert,calibrate); status=0; \
+	signoff sim signoff/swecyc.toml $$bench --corner $(CORNER) || status=$$?; \
+	cat $(RUNS).$$bench/spec/$$bench/$(CORNER)/post.log || status=1; \
+	exit $$status
 
 # power by block at CORNER, for the datasheet, outside CI
 power: all
