@@ -14,35 +14,33 @@ module swecyc_sequencer (
   output logic        code_valid,
   output logic [17:0] radix,
   output logic        cal_done,
-  output logic        cal_error
+  output logic        cal_error,
+
+  // calibrator port
+  output logic        request,
+  output logic [3:0]  pairs,
+  output logic [5:0]  delta,
+  input  logic        shift,
+  input  logic        ready,
+  input  logic [17:0] weight,
+  input  logic        weight_error,
+  output logic        take
 );
 
-  // x and the weights x^k are unsigned Q0.22 (step 2.4e-7): 14 halvings of
-  // the range leave 3.8e-6 in x, and floored products leave x^12 at most 12
-  // steps low (0.002 LSB in the code). The Horner sum is signed Q8.22, as
-  // |sum| < 30 / (1 - 0.5333) = 64.3 at P = 15.
-  localparam int FRACTION = 22;
+  // weights x^k are unsigned Q0.18; the code sum is signed Q2.18, as
+  // |sum| < 0.5333 / (1 - 0.5333) = 1.15
+  localparam int WEIGHT_FRACTION = 18;
   localparam int NORMAL_LAST = 11;
   localparam int FORCED_LAST = 15;
-  localparam int ITERATIONS = 14;
-
-  // search range (0.4706, 0.5333], G in [1.875, 2.125)
-  localparam logic [21:0] X_LOW = 22'd1973790;
-  localparam logic [21:0] X_HIGH = 22'd2236963;
-  localparam logic [21:0] X_HALF = 22'd2097152;
+  localparam int NORMAL_TRITS = 12;
+  localparam int RING = 13;
+  localparam int DELTAS = 15;
 
   // frame kinds
   localparam logic [1:0] KIND_NONE = 2'd0;
   localparam logic [1:0] KIND_NORMAL = 2'd1;
   localparam logic [1:0] KIND_LOW = 2'd2;
   localparam logic [1:0] KIND_HIGH = 2'd3;
-
-  // arithmetic phases
-  localparam logic [2:0] PHASE_IDLE = 3'd0;
-  localparam logic [2:0] PHASE_SEARCH = 3'd1;
-  localparam logic [2:0] PHASE_RESULT = 3'd2;
-  localparam logic [2:0] PHASE_WAIT = 3'd3;
-  localparam logic [2:0] PHASE_WEIGHTS = 3'd4;
 
   logic        started;
   logic [3:0]  cycle;
@@ -52,21 +50,13 @@ module swecyc_sequencer (
   logic        armed;
   logic        pending;
   logic        calibrating;
-  logic [3:0]  pairs;
   logic [4:0]  forced_left;
+  logic        wrapped;
 
-  logic signed [5:0]  delta [2:16];
-  logic [21:0]        weight [1:12];
-  logic signed [24:0] accumulator;
-
-  logic [2:0]         phase;
-  logic [3:0]         iteration;
-  logic [2:0]         step;
-  logic signed [29:0] horner;
-  logic [21:0]        low;
-  logic [21:0]        high;
-  logic [21:0]        x_new;
-  logic               error_new;
+  // ring[0] is the weight of the next trit slot, delta_ring[0] the next forced k
+  logic [17:0]        ring [0:RING-1];
+  logic signed [5:0]  delta_ring [0:DELTAS-1];
+  logic signed [19:0] accumulator;
 
   // decision decode
   logic trit_plus;
@@ -76,78 +66,48 @@ module swecyc_sequencer (
 
   // trit slot: cycle 0 decides the previous frame's last trit
   logic [1:0] slot_kind;
-  logic [4:0] slot_index;
+  logic       slot_first;
+  logic       slot_last;
   assign slot_kind = (cycle == 4'd0) ? previous_kind : kind;
-  assign slot_index = (cycle != 4'd0) ? {1'b0, cycle}
-                    : (previous_kind == KIND_NORMAL) ? 5'd12 : 5'd16;
+  assign slot_first = (cycle == 4'd1);
+  assign slot_last = (cycle == 4'd0);
 
   logic frame_end;
   assign frame_end = started
                    && (cycle == ((kind == KIND_NORMAL) ? 4'(NORMAL_LAST) : 4'(FORCED_LAST)));
 
+  logic normal_slot;
+  logic forced_slot;
+  assign normal_slot = started && slot_kind == KIND_NORMAL;
+  assign forced_slot = started && (slot_kind == KIND_LOW || slot_kind == KIND_HIGH) && cycle != 4'd1;
+
   // code rebuild
-  logic [21:0]        slot_weight;
-  logic signed [24:0] term;
-  logic signed [24:0] sum;
+  logic signed [19:0] term;
+  logic signed [19:0] sum;
   logic signed [11:0] rounded;
   logic signed [12:0] offset_code;
   logic [9:0]         clipped_code;
-  assign slot_weight = (slot_index >= 5'd1 && slot_index <= 5'd12) ? weight[slot_index] : 22'd0;
-  assign term = trit_plus ? $signed({3'b000, slot_weight})
-              : trit_minus ? -$signed({3'b000, slot_weight}) : 25'sd0;
-  assign sum = accumulator + term;
-  assign rounded = 12'((sum + 25'sd4096) >>> 13);
+  assign term = trit_plus ? $signed({2'b00, ring[0]})
+              : trit_minus ? -$signed({2'b00, ring[0]}) : 20'sd0;
+  assign sum = (slot_first ? 20'sd0 : accumulator) + term;
+  assign rounded = 12'((sum + 20'sd256) >>> (WEIGHT_FRACTION - 9));
   assign offset_code = 13'(rounded) + 13'sd512;
   assign clipped_code = offset_code[12] ? 10'd0
                       : (offset_code > 13'sd1023) ? 10'd1023 : offset_code[9:0];
 
-  // two chained multiply-adds
-  logic [21:0]        multiplier_x;
-  logic signed [29:0] horner_in;
-  logic signed [5:0]  coefficient_first;
-  logic signed [5:0]  coefficient_second;
-  logic signed [52:0] product_first;
-  logic signed [29:0] stage_first;
-  logic signed [52:0] product_second;
-  logic signed [29:0] stage_second;
-  logic [21:0]        x_middle;
-  logic [22:0]        bound_sum;
-  logic [3:0]         weight_pair;
-
-  assign bound_sum = {1'b0, low} + {1'b0, high};
-  assign x_middle = bound_sum[22:1];
-  assign weight_pair = {1'b0, step} + 4'd1;
-
-  always_comb begin
-    multiplier_x = x_middle;
-    horner_in = horner;
-    coefficient_first = 6'sd0;
-    coefficient_second = 6'sd0;
-    if (phase == PHASE_WEIGHTS) begin
-      multiplier_x = x_new;
-      horner_in = $signed({8'd0, weight[5'({weight_pair, 1'b0}) - 5'd1]});
-    end else begin
-      // Horner from delta(16) down to delta(2), then one bare multiply
-      if (step == 3'd0)
-        horner_in = 30'sd0;
-      coefficient_first = delta[5'd16 - 5'({step, 1'b0})];
-      if (step != 3'd7)
-        coefficient_second = delta[5'd15 - 5'({step, 1'b0})];
-    end
-  end
-
-  assign product_first = horner_in * $signed({1'b0, multiplier_x});
-  assign stage_first = $signed(product_first[FRACTION + 29:FRACTION])
-                     + $signed({{2{coefficient_first[5]}}, coefficient_first, 22'd0});
-  assign product_second = stage_first * $signed({1'b0, multiplier_x});
-  assign stage_second = $signed(product_second[FRACTION + 29:FRACTION])
-                      + $signed({{2{coefficient_second[5]}}, coefficient_second, 22'd0});
-
-  logic sum_above_target;
-  assign sum_above_target = stage_second > $signed({4'd0, pairs, 22'd0});
+  // forced trits: delta(k) sums d0(k) - d1(k)
+  logic signed [5:0] delta_step;
+  assign delta_step = !forced_slot ? 6'sd0
+                    : trit_plus ? ((slot_kind == KIND_LOW) ? 6'sd1 : -6'sd1)
+                    : trit_minus ? ((slot_kind == KIND_LOW) ? -6'sd1 : 6'sd1) : 6'sd0;
 
   logic accept;
   assign accept = cal_start && armed && !calibrating;
+
+  logic last_forced_trit;
+  assign last_forced_trit = started && cycle == 4'd0 && previous_kind == KIND_HIGH && kind == KIND_NORMAL;
+
+  assign delta = delta_ring[0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -163,24 +123,19 @@ module swecyc_sequencer (
       calibrating <= 1'b0;
       pairs <= 4'd1;
       forced_left <= 5'd0;
-      for (int k = 2; k <= 16; k++)
-        delta[k] <= 6'sd0;
-      for (int k = 1; k <= 12; k++)
-        weight[k] <= 22'(X_HALF >> (k - 1));
-      accumulator <= 25'sd0;
+      request <= 1'b0;
+      take <= 1'b0;
+      wrapped <= 1'b0;
+      for (int k = 0; k < DELTAS; k++)
+        delta_ring[k] <= 6'sd0;
+      for (int k = 0; k < RING; k++)
+        ring[k] <= 18'd131072 >> k;
+      accumulator <= 20'sd0;
       code <= 10'd512;
       code_valid <= 1'b0;
       radix <= 18'd131072;
       cal_done <= 1'b0;
       cal_error <= 1'b0;
-      phase <= PHASE_IDLE;
-      iteration <= 4'd0;
-      step <= 3'd0;
-      horner <= 30'sd0;
-      low <= X_LOW;
-      high <= X_HIGH;
-      x_new <= X_HALF;
-      error_new <= 1'b0;
     end else begin
       // request: single per high level of cal_start
       if (!cal_start)
@@ -192,8 +147,8 @@ module swecyc_sequencer (
         pairs <= (cal_pairs == 4'd0) ? 4'd1 : cal_pairs;
         cal_done <= 1'b0;
         cal_error <= 1'b0;
-        for (int k = 2; k <= 16; k++)
-          delta[k] <= 6'sd0;
+        for (int k = 0; k < DELTAS; k++)
+          delta_ring[k] <= 6'sd0;
       end
 
       // framing
@@ -218,88 +173,46 @@ module swecyc_sequencer (
       \force <= started && (cycle == 4'd0) && (kind == KIND_LOW || kind == KIND_HIGH);
       force_up <= started && (cycle == 4'd0) && (kind == KIND_HIGH);
 
-      // normal trits
+      // normal trits: the ring turns once a slot and stands at x^1 at every frame start
       code_valid <= 1'b0;
-      if (started && slot_kind == KIND_NORMAL) begin
-        if (slot_index == 5'd1)
-          accumulator <= term;
-        else
-          accumulator <= sum;
-        if (slot_index == 5'd12 && kind == KIND_NORMAL) begin
+      if (normal_slot) begin
+        accumulator <= sum;
+        for (int k = 0; k < NORMAL_TRITS - 1; k++)
+          ring[k] <= ring[k + 1];
+        ring[NORMAL_TRITS - 1] <= (take && !wrapped) ? weight : ring[0];
+        if (slot_last && kind == KIND_NORMAL) begin
           code <= clipped_code;
           code_valid <= 1'b1;
         end
       end
 
-      // forced trits: delta(k) sums d0(k) - d1(k)
-      if (started && (slot_kind == KIND_LOW || slot_kind == KIND_HIGH) && slot_index >= 5'd2) begin
-        if (trit_plus)
-          delta[slot_index] <= (slot_kind == KIND_LOW) ? delta[slot_index] + 6'sd1
-                                                       : delta[slot_index] - 6'sd1;
-        else if (trit_minus)
-          delta[slot_index] <= (slot_kind == KIND_LOW) ? delta[slot_index] - 6'sd1
-                                                       : delta[slot_index] + 6'sd1;
+      // forced trits and the calibrator's reads turn the delta ring
+      if (forced_slot || shift) begin
+        for (int k = 0; k < DELTAS - 1; k++)
+          delta_ring[k] <= delta_ring[k + 1];
+        delta_ring[DELTAS - 1] <= delta_ring[0] + delta_step;
       end
 
-      // arithmetic
-      case (phase)
-        PHASE_IDLE: begin
-          if (started && cycle == 4'd0 && previous_kind == KIND_HIGH && kind == KIND_NORMAL) begin
-            phase <= PHASE_SEARCH;
-            iteration <= 4'd0;
-            step <= 3'd0;
-            low <= X_LOW;
-            high <= X_HIGH;
-          end
-        end
-        PHASE_SEARCH: begin
-          horner <= stage_second;
-          step <= step + 3'd1;
-          if (step == 3'd7) begin
-            if (sum_above_target)
-              high <= x_middle;
-            else
-              low <= x_middle;
-            iteration <= iteration + 4'd1;
-            if (iteration == 4'(ITERATIONS - 1))
-              phase <= PHASE_RESULT;
-          end
-        end
-        PHASE_RESULT: begin
-          // an end that never moved: root outside the range
-          if (low == X_LOW || high == X_HIGH) begin
-            x_new <= X_HALF;
-            error_new <= 1'b1;
-          end else begin
-            x_new <= x_middle;
-            error_new <= 1'b0;
-          end
-          phase <= PHASE_WAIT;
-        end
-        PHASE_WAIT: begin
-          // switch at the rebuild edge, so no code mixes old and new weights
-          if (cycle == 4'd0 && previous_kind == KIND_NORMAL) begin
-            weight[1] <= x_new;
-            step <= 3'd0;
-            phase <= PHASE_WEIGHTS;
-          end
-        end
-        PHASE_WEIGHTS: begin
-          // x^(2j) and x^(2j+1) land before their first use in the frame
-          weight[5'({weight_pair, 1'b0})] <= stage_first[21:0];
-          if (step != 3'd5)
-            weight[5'({weight_pair, 1'b0}) + 5'd1] <= stage_second[21:0];
-          step <= step + 3'd1;
-          if (step == 3'd5) begin
-            phase <= PHASE_IDLE;
-            calibrating <= 1'b0;
-            cal_done <= 1'b1;
-            cal_error <= error_new;
-            radix <= 18'((23'(x_new) + 23'd8) >> 4);
-          end
-        end
-        default: phase <= PHASE_IDLE;
-      endcase
+      // calibrator: deltas out, then weights in through a whole normal frame
+      if (last_forced_trit && calibrating)
+        request <= 1'b1;
+      if (request && ready && !take && cycle == 4'd0 && kind == KIND_NORMAL && started) begin
+        request <= 1'b0;
+        take <= 1'b1;
+        wrapped <= 1'b0;
+      end
+      if (take && slot_last)
+        wrapped <= 1'b1;
+      if (take && wrapped && slot_first) begin
+        // x^13 waits beside the ring for 13-trit frames
+        ring[RING - 1] <= weight;
+        take <= 1'b0;
+        wrapped <= 1'b0;
+        calibrating <= 1'b0;
+        cal_done <= 1'b1;
+        cal_error <= weight_error;
+        radix <= ring[0];
+      end
     end
   end
 

@@ -1,12 +1,17 @@
-"""The sequencer's arithmetic in integers, bit for bit as rtl/swecyc_sequencer.sv computes it."""
+"""The column logic's arithmetic in integers, bit for bit as rtl/swecyc_calibrator.sv and
+rtl/swecyc_sequencer.sv compute it."""
 
-# x and the weights x^k unsigned Q0.22, the Horner sum signed Q8.22
+# x and the calibrator's powers unsigned Q0.22, the Horner sum signed Q8.22
 FRACTION = 22
 ONE = 1 << FRACTION
 NORMAL_TRITS = 12
 FORCED_TRITS = 16
 ITERATIONS = 14
 MAX_PAIRS = 15
+
+# the column's weight ring: x^1 .. x^13, unsigned Q0.18, rounded from the powers
+WEIGHT_FRACTION = 18
+RING_WEIGHTS = 13
 
 # search range (0.4706, 0.5333], G in [1.875, 2.125)
 X_LOW = 1973790
@@ -16,8 +21,8 @@ X_HALF = 1 << (FRACTION - 1)
 RADIX_BITS = 18
 CODE_MAX = 1023
 CODE_MID = 512
-# 512 sum d(k) x^k in Q0.22 is the sum shifted right by 13
-CODE_SHIFT = FRACTION - 9
+# 512 sum d(k) x^k in Q0.18 is the sum shifted right by 9
+CODE_SHIFT = WEIGHT_FRACTION - 9
 
 
 def _trits(trits, count):
@@ -92,13 +97,19 @@ def search(deltas, pairs):
     return (low + high) >> 1, False
 
 
-def weights(x_q22):
-    """x^1 .. x^12, each the last one times x, floored."""
+def powers(x_q22, count=RING_WEIGHTS):
+    """x^1 .. x^count in Q0.22, each the last one times x, floored, as the calibrator's multiplier gives them."""
     x_q22 = _x(x_q22)
-    powers = [x_q22]
-    while len(powers) < NORMAL_TRITS:
-        powers.append(product(powers[-1], x_q22))
-    return powers
+    found = [x_q22]
+    while len(found) < count:
+        found.append(product(found[-1], x_q22))
+    return found
+
+
+def weights(x_q22, count=NORMAL_TRITS):
+    """x^1 .. x^count in Q0.18 as the column's ring holds them: each power rounded half up."""
+    shift = FRACTION - WEIGHT_FRACTION
+    return [(power + (1 << (shift - 1))) >> shift for power in powers(x_q22, count)]
 
 
 def code(trits, weights):
@@ -112,8 +123,15 @@ def code(trits, weights):
 
 
 def radix_output(x_q22):
-    """x rounded to the 18-bit radix port, unsigned Q0.18."""
+    """x rounded to the 18-bit radix port, unsigned Q0.18: the ring's x^1."""
     return (_x(x_q22) + (1 << (FRACTION - RADIX_BITS - 1))) >> (FRACTION - RADIX_BITS)
+
+
+def code_error_bound(x_q22, count=NORMAL_TRITS, scale=CODE_MID):
+    """Largest distance in LSB, over every trit pattern, of scale sum d(k) w(k) from scale sum d(k) x^k in floating point."""
+    x = x_value(x_q22)
+    return scale * sum(abs(weight / (1 << WEIGHT_FRACTION) - x ** k)
+                       for k, weight in enumerate(weights(x_q22, count), 1))
 
 
 # float helpers
