@@ -4,7 +4,8 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := swecyc_ota swecyc_cmfb swecyc_caps swecyc_switches swecyc_comparator swecyc_clkgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-SEQUENCER := build/rtl/swecyc_sequencer.vvp
+LOGIC := build/rtl/swecyc_logic.vvp
+LOGIC_RTL := rtl/swecyc_logic.sv rtl/swecyc_sequencer.sv rtl/swecyc_calibrator.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -22,11 +23,12 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^.subckt $*' $@
 
-rtl: $(SEQUENCER)
+# one sequencer and the calibrator joined, for the decks' d_cosim
+rtl: $(LOGIC)
 
-$(SEQUENCER): rtl/swecyc_sequencer.sv
+$(LOGIC): $(LOGIC_RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s swecyc_logic -o $@ $(LOGIC_RTL)
 
 venv: $(VENV)/.done
 
@@ -81,7 +83,8 @@ crossings: all venv
 	signoff sim benches/crossings_headroom.toml ota_op --corner $(CROSSINGS) --out build/signoff/crossings_headroom
 
 flow:
-	bash flow/run.sh build/flow
+	bash flow/run.sh swecyc_sequencer build/flow/swecyc_sequencer
+	bash flow/run.sh swecyc_calibrator build/flow/swecyc_calibrator
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

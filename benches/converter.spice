@@ -26,7 +26,8 @@ xrinn inn_drive vinn sky130_fd_pr__res_generic_po w=0.5 l=10
 
 xdut vinp vinn vrefp vcm vrefn ibias clk load force force_up dp dn vdd 0 swecyc_adc
 
-* sequencer under d_cosim; its outputs reach the converter through 500 ohm
+* the column logic (one sequencer and the calibrator) under d_cosim; its outputs
+* reach the converter through 500 ohm
 ainputs [clk rst_n cal_start 0 0 cal_pairs1 cal_pairs0 dp dn]
 + [clk_d rst_n_d cal_start_d pairs3_d pairs2_d pairs1_d pairs0_d dp_d dn_d] to_digital
 * one threshold: a band between two would pass X, which Verilog takes as a clock edge
@@ -36,7 +37,7 @@ asequencer [clk_d rst_n_d cal_start_d pairs3_d pairs2_d pairs1_d pairs0_d dp_d d
 + code_valid_d radix17_d radix16_d radix15_d radix14_d radix13_d radix12_d radix11_d radix10_d radix9_d
 + radix8_d radix7_d radix6_d radix5_d radix4_d radix3_d radix2_d radix1_d radix0_d cal_done_d cal_error_d] sequencer
 * ngspice lowercases sim_args: the deck links the image into its own folder first
-.model sequencer d_cosim simulation="ivlng" sim_args=["swecyc_sequencer.vvp"] delay={sequencer_delay}
+.model sequencer d_cosim simulation="ivlng" sim_args=["swecyc_logic.vvp"] delay={sequencer_delay}
 aoutputs [load_d force_d force_up_d] [load_drive force_drive force_up_drive] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 xrload load_drive load sky130_fd_pr__res_generic_po w=0.5 l=10

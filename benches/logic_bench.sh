@@ -12,7 +12,7 @@ run=$(cd "$run" && pwd)
 root=$(cd "$(dirname "$0")/.." && pwd)
 
 iverilog -g2012 -s logic_bench -o "$run/logic_bench.vvp" \
-  "$root/rtl/swecyc_sequencer.sv" "$root/benches/logic_bench.sv"
+  "$root/rtl/swecyc_sequencer.sv" "$root/rtl/swecyc_calibrator.sv" "$root/benches/logic_bench.sv"
 status=0
 vvp -n "$run/logic_bench.vvp" "+vectors=$root/tests/cases/sequencer_vectors.txt" > "$run/logic_bench.log" || status=$?
 cat "$run/logic_bench.log"

@@ -152,8 +152,9 @@ module logic_column #(
   task automatic check_ring();
     if (take === 1'b1)
       return;
-    for (int k = 1; k <= RING_WEIGHTS; k++)
+    for (int k = 1; k <= NORMAL_TRITS; k++)
       expect_value($sformatf("ring x^%0d at the frame start", k), sequencer.ring[k - 1], ring_weights[k]);
+    expect_value("x^13 at the frame start", sequencer.thirteenth, ring_weights[RING_WEIGHTS]);
   endtask
 
   task automatic start_frame();
@@ -297,7 +298,7 @@ module logic_column #(
     // the edge of cal_done is the first slot of a frame: the ring has turned once
     for (int k = 1; k <= NORMAL_TRITS; k++)
       expect_value($sformatf("ring x^%0d", k), sequencer.ring[(k + NORMAL_TRITS - 2) % NORMAL_TRITS], expected_weights[k]);
-    expect_value("ring x^13", sequencer.ring[RING_WEIGHTS - 1], expected_weights[RING_WEIGHTS]);
+    expect_value("ring x^13", sequencer.thirteenth, expected_weights[RING_WEIGHTS]);
     for (int k = 1; k <= RING_WEIGHTS; k++)
       ring_weights[k] = expected_weights[k];
     $display("%0s, column %0d, clock %0d: radix %0d, cal_error %0d, cal_done %0d clocks after the last forced trit%0s",
@@ -407,10 +408,11 @@ module logic_column #(
     expect_value("radix in reset", radix, RADIX_HALF);
     expect_value("request in reset", request, 0);
     expect_value("take in reset", take, 0);
-    for (int k = 1; k <= RING_WEIGHTS; k++) begin
+    for (int k = 1; k <= RING_WEIGHTS; k++)
       ring_weights[k] = RADIX_HALF >> (k - 1);
+    for (int k = 1; k <= NORMAL_TRITS; k++)
       expect_value($sformatf("ring x^%0d in reset", k), sequencer.ring[k - 1], ring_weights[k]);
-    end
+    expect_value("x^13 in reset", sequencer.thirteenth, ring_weights[RING_WEIGHTS]);
     done_last = cal_done;
     radix_last = radix;
     @(posedge rst_n);

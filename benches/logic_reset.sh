@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
-# usage: logic_reset.sh [RTL], run in $SIGNOFF_DIR or a temporary folder
+# usage: logic_reset.sh [SEQUENCER [CALIBRATOR]], run in $SIGNOFF_DIR or a temporary folder
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-rtl=$(realpath -e "${1:-$root/rtl/swecyc_sequencer.sv}")
+sequencer=$(realpath -e "${1:-$root/rtl/swecyc_sequencer.sv}")
+calibrator=$(realpath -e "${2:-$root/rtl/swecyc_calibrator.sv}")
 bench=$root/benches/logic_reset.sv
 
 if [[ -n "${SIGNOFF_DIR:-}" ]]; then
@@ -14,7 +15,7 @@ else
   trap 'rm -rf "$run"' EXIT
 fi
 
-iverilog -g2012 -s logic_reset -o "$run/logic_reset.vvp" "$bench" "$rtl"
+iverilog -g2012 -s logic_reset -o "$run/logic_reset.vvp" "$bench" "$sequencer" "$calibrator"
 vvp -n "$run/logic_reset.vvp" > "$run/logic_reset.log"
 cat "$run/logic_reset.log"
 

@@ -5,7 +5,7 @@ module logic_reset;
   localparam real PERIOD = 833.333;
   localparam int RESET_CLOCKS = 3;
   localparam int CHECKED_CLOCKS = 30;
-  localparam int OUTPUT_BITS = 34;
+  localparam int OUTPUT_BITS = 67;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -21,6 +21,14 @@ module logic_reset;
   logic [17:0] radix;
   logic        cal_done;
   logic        cal_error;
+  logic        request;
+  logic [3:0]  pairs;
+  logic [5:0]  delta;
+  logic        shift;
+  logic        ready;
+  logic [17:0] weight;
+  logic        weight_error;
+  logic        take;
 
   swecyc_sequencer sequencer (
     .clk(clk),
@@ -36,7 +44,28 @@ module logic_reset;
     .code_valid(code_valid),
     .radix(radix),
     .cal_done(cal_done),
-    .cal_error(cal_error)
+    .cal_error(cal_error),
+    .request(request),
+    .pairs(pairs),
+    .delta(delta),
+    .shift(shift),
+    .ready(ready),
+    .weight(weight),
+    .weight_error(weight_error),
+    .take(take)
+  );
+
+  swecyc_calibrator #(.COLUMNS(1)) calibrator (
+    .clk(clk),
+    .rst_n(rst_n),
+    .request(request),
+    .pairs(pairs),
+    .delta(delta),
+    .shift(shift),
+    .ready(ready),
+    .weight(weight),
+    .weight_error(weight_error),
+    .take(take)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -72,6 +101,14 @@ module logic_reset;
     check_port(14, 18, radix);
     check_port(32, 1, cal_done);
     check_port(33, 1, cal_error);
+    check_port(34, 1, request);
+    check_port(35, 4, pairs);
+    check_port(39, 6, delta);
+    check_port(45, 1, take);
+    check_port(46, 1, shift);
+    check_port(47, 1, ready);
+    check_port(48, 18, weight);
+    check_port(66, 1, weight_error);
   endtask
 
   int unknown_outputs;

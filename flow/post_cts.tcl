@@ -1,6 +1,6 @@
 # read the SDC again so that port delays count from the built tree
 set ::clock_tree_built 1
-read_sdc $::env(SEQUENCER_SDC)
+read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 

@@ -1,9 +1,15 @@
 #!/usr/bin/env bash
-# usage: flow/run.sh [RUN_FOLDER], by default $SIGNOFF_DIR
+# usage: flow/run.sh DESIGN [RUN_FOLDER], the folder by default $SIGNOFF_DIR
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-run=${1:-${SIGNOFF_DIR:-}}
+design=${1:-}
+config=$root/flow/$design.mk
+if [[ -z "$design" || ! -s "$config" ]]; then
+  echo "flow/run.sh: give a design with its flow/DESIGN.mk (swecyc_sequencer or swecyc_calibrator)" >&2
+  exit 2
+fi
+run=${2:-${SIGNOFF_DIR:-}}
 if [[ -z "$run" ]]; then
   echo "flow/run.sh: give a run folder or set SIGNOFF_DIR" >&2
   exit 2
@@ -25,7 +31,7 @@ done
 
 # repair at both corners, on one thread so that the CPU time is the flow's own
 cd "$run"
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run" \
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$run" \
     CORNERS="slow fast" SLOW_LIB_FILES="$slow" FAST_LIB_FILES="$fast" HOLD_SLACK_MARGIN=0.1 \
     NUM_CORES=1 finish > "$run/flow.log" 2>&1; then
   tail -n 40 "$run/flow.log" >&2
@@ -33,8 +39,8 @@ if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOM
   exit 1
 fi
 
-results=$run/results/sky130hd/swecyc_sequencer/base
-logs=$run/logs/sky130hd/swecyc_sequencer/base
+results=$run/results/sky130hd/$design/base
+logs=$run/logs/sky130hd/$design/base
 
 for file in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.json" "$logs/6_report.json"; do
   if [[ ! -s "$file" ]]; then
@@ -53,7 +59,7 @@ print(f"core_area_um2 = {float(final['finish__design__core__area']):.1f}")
 PYTHON
 
 # slacks on the routed layout, one Liberty corner a session
-export FINAL_ODB=$results/6_final.odb FINAL_SPEF=$results/6_final.spef SEQUENCER_SDC=$root/flow/constraint.sdc
+export FINAL_ODB=$results/6_final.odb FINAL_SPEF=$results/6_final.spef FLOW_SDC=$root/flow/$design.sdc
 for corner in slow fast; do
   if [[ $corner == slow ]]; then export CORNER_LIBERTY=$slow; else export CORNER_LIBERTY=$fast; fi
   openroad -no_init -threads 1 -exit "$root/flow/slack.tcl" > "$run/slack_$corner.log" 2>&1 || {

@@ -3,7 +3,7 @@ read_db $::env(FINAL_ODB)
 read_liberty $::env(CORNER_LIBERTY)
 read_spef $::env(FINAL_SPEF)
 set ::clock_tree_built 1
-read_sdc $::env(SEQUENCER_SDC)
+read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 
 report_checks -path_delay max -format full_clock_expanded

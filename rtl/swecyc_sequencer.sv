@@ -33,7 +33,6 @@ module swecyc_sequencer (
   localparam int NORMAL_LAST = 11;
   localparam int FORCED_LAST = 15;
   localparam int NORMAL_TRITS = 12;
-  localparam int RING = 13;
   localparam int DELTAS = 15;
 
   // frame kinds
@@ -51,12 +50,15 @@ module swecyc_sequencer (
   logic        pending;
   logic        calibrating;
   logic [4:0]  forced_left;
+  logic        first_pass;
   logic        wrapped;
 
-  // ring[0] is the weight of the next trit slot, delta_ring[0] the next forced k
-  logic [17:0]        ring [0:RING-1];
-  logic signed [5:0]  delta_ring [0:DELTAS-1];
-  logic signed [19:0] accumulator;
+  // ring[0] is the weight of the next trit slot, delta_ring[0] the next forced k;
+  // x^13 waits beside the ring for 13-trit frames
+  logic [17:0]              ring [0:NORMAL_TRITS-1];
+  (* keep *) logic [17:0]   thirteenth;
+  logic signed [5:0]        delta_ring [0:DELTAS-1];
+  logic signed [19:0]       accumulator;
 
   // decision decode
   logic trit_plus;
@@ -104,10 +106,38 @@ module swecyc_sequencer (
   logic accept;
   assign accept = cal_start && armed && !calibrating;
 
+  // clock gates: the rings hold most of the flops and turn on few edges
+  logic ring_clock;
+  logic delta_clock;
+  swecyc_clock_gate ring_gate (.clk(clk), .enable(normal_slot), .gated(ring_clock));
+  swecyc_clock_gate delta_gate (.clk(clk), .enable(forced_slot || shift), .gated(delta_clock));
+
   logic last_forced_trit;
   assign last_forced_trit = started && cycle == 4'd0 && previous_kind == KIND_HIGH && kind == KIND_NORMAL;
 
-  assign delta = delta_ring[0];
+  // the delta ring and the accumulator go without reset: both are written before they are read
+  assign delta = request ? delta_ring[0] : 6'sd0;
+
+  always_ff @(posedge ring_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int k = 0; k < NORMAL_TRITS; k++)
+        ring[k] <= 18'd131072 >> k;
+    end else begin
+      for (int k = 0; k < NORMAL_TRITS - 1; k++)
+        ring[k] <= ring[k + 1];
+      ring[NORMAL_TRITS - 1] <= (take && !wrapped) ? weight : ring[0];
+    end
+  end
+
+  always_ff @(posedge ring_clock)
+    accumulator <= sum;
+
+  // the first forced frame writes every delta afresh
+  always_ff @(posedge delta_clock) begin
+    for (int k = 0; k < DELTAS - 1; k++)
+      delta_ring[k] <= delta_ring[k + 1];
+    delta_ring[DELTAS - 1] <= (first_pass ? 6'sd0 : delta_ring[0]) + delta_step;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -123,14 +153,11 @@ module swecyc_sequencer (
       calibrating <= 1'b0;
       pairs <= 4'd1;
       forced_left <= 5'd0;
+      first_pass <= 1'b0;
       request <= 1'b0;
       take <= 1'b0;
       wrapped <= 1'b0;
-      for (int k = 0; k < DELTAS; k++)
-        delta_ring[k] <= 6'sd0;
-      for (int k = 0; k < RING; k++)
-        ring[k] <= 18'd131072 >> k;
-      accumulator <= 20'sd0;
+      thirteenth <= 18'd131072 >> NORMAL_TRITS;
       code <= 10'd512;
       code_valid <= 1'b0;
       radix <= 18'd131072;
@@ -145,10 +172,9 @@ module swecyc_sequencer (
         pending <= 1'b1;
         calibrating <= 1'b1;
         pairs <= (cal_pairs == 4'd0) ? 4'd1 : cal_pairs;
+        first_pass <= 1'b1;
         cal_done <= 1'b0;
         cal_error <= 1'b0;
-        for (int k = 0; k < DELTAS; k++)
-          delta_ring[k] <= 6'sd0;
       end
 
       // framing
@@ -175,23 +201,12 @@ module swecyc_sequencer (
 
       // normal trits: the ring turns once a slot and stands at x^1 at every frame start
       code_valid <= 1'b0;
-      if (normal_slot) begin
-        accumulator <= sum;
-        for (int k = 0; k < NORMAL_TRITS - 1; k++)
-          ring[k] <= ring[k + 1];
-        ring[NORMAL_TRITS - 1] <= (take && !wrapped) ? weight : ring[0];
-        if (slot_last && kind == KIND_NORMAL) begin
-          code <= clipped_code;
-          code_valid <= 1'b1;
-        end
+      if (normal_slot && slot_last && kind == KIND_NORMAL) begin
+        code <= clipped_code;
+        code_valid <= 1'b1;
       end
-
-      // forced trits and the calibrator's reads turn the delta ring
-      if (forced_slot || shift) begin
-        for (int k = 0; k < DELTAS - 1; k++)
-          delta_ring[k] <= delta_ring[k + 1];
-        delta_ring[DELTAS - 1] <= delta_ring[0] + delta_step;
-      end
+      if (forced_slot && slot_last)
+        first_pass <= 1'b0;
 
       // calibrator: deltas out, then weights in through a whole normal frame
       if (last_forced_trit && calibrating)
@@ -204,8 +219,7 @@ module swecyc_sequencer (
       if (take && slot_last)
         wrapped <= 1'b1;
       if (take && wrapped && slot_first) begin
-        // x^13 waits beside the ring for 13-trit frames
-        ring[RING - 1] <= weight;
+        thirteenth <= weight;
         take <= 1'b0;
         wrapped <= 1'b0;
         calibrating <= 1'b0;
@@ -215,5 +229,24 @@ module swecyc_sequencer (
       end
     end
   end
+
+endmodule
+
+// gate of a clock: the enable passes while clk is low, so the gated clock never glitches
+module swecyc_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated
+);
+
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE gate (.CK(clk), .E(enable), .GCK(gated));
+`else
+  logic held;
+  always_latch
+    if (!clk)
+      held <= enable;
+  assign gated = clk & held;
+`endif
 
 endmodule

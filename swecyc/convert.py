@@ -78,14 +78,24 @@ def level_frames(signals, levels, after=0.0):
 
 
 def conversions(signals, levels, calibrated):
-    """(input, sequencer code, trits) of each level, from the first frame sampled inside it after calibration."""
-    valid = [edge for edge in vcd.edges(signals["code_valid_d"]) if edge > calibrated]
+    """(input, sequencer code, trits) of each level, from the first frame inside it whose code comes after cal_done.
+
+    The sequencer rebuilds a frame with the calibrated weights when cal_done is high as its code is given,
+    which holds for the frame sampled just before cal_done rises.
+    """
+    valid = vcd.edges(signals["code_valid_d"])
+    frame_list = frames(signals)
     results = []
-    for (index, _, _, value), (trits, last) in zip(levels, level_frames(signals, levels, calibrated)):
-        after = [edge for edge in valid if edge >= last]
-        if not after:
-            raise MeasureError(f"level {index} gives no code")
-        results.append((value, vcd.word(signals, "code", 10, after[0] + 1e-9), trits))
+    for index, start, stop, value in levels:
+        found = None
+        for sample, trits, last in frame_list:
+            codes = [edge for edge in valid if edge >= last]
+            if start < sample < stop and codes and codes[0] > calibrated:
+                found = trits, codes[0]
+                break
+        if found is None:
+            raise MeasureError(f"level {index} gives no code after cal_done")
+        results.append((value, vcd.word(signals, "code", 10, found[1] + 1e-9), found[0]))
     return results
 
 

@@ -23,7 +23,7 @@ def convert_trits(value, count=12, gain=GAIN):
 class Dump:
     """A value change dump of an ideal converter, one level a frame, edges every PERIOD."""
 
-    def __init__(self, radix, levels=LEVELS, error=0, done=True, code_shift=0, input_offset=0.0):
+    def __init__(self, radix, levels=LEVELS, error=0, done=True, code_shift=0, input_offset=0.0, done_at=2):
         self.changes, names = {}, ["clk_d", "dp_d", "dn_d", "load_d", "code_valid_d", "cal_done_d", "cal_error_d"]
         names += [f"code{bit}_d" for bit in range(10)] + [f"radix{bit}_d" for bit in range(18)]
         self.names = names
@@ -35,7 +35,7 @@ class Dump:
             self.set("clk_d", edge * PERIOD, 1)
             self.set("clk_d", (edge + 0.5) * PERIOD, 0)
         if done:
-            self.set("cal_done_d", 2 * PERIOD, 1)
+            self.set("cal_done_d", done_at * PERIOD, 1)
         self.set("cal_error_d", 2 * PERIOD, error)
         word = round(radix * 2 ** 18)
         for bit in range(18):
@@ -135,6 +135,14 @@ def test_sequencer_code_mismatch_is_counted():
     assert "inl_lsb" not in result
 
 
+# level 11's frame loads at edge 125, is sampled at 126 and gives its code at 138
+def test_frame_sampled_before_cal_done_is_checked_by_its_code():
+    result = run(done_at=127.2)
+    assert result["code11"] == measure.rebuild(convert_trits(-0.35), 1 / GAIN)
+    assert result["code_mismatches"] == 0
+    assert "inl_lsb" in result
+
+
 def test_record_without_checked_level_fails():
     dump = Dump(1 / GAIN, levels=LEVELS[:10])
     with pytest.raises(MeasureError, match="checked after calibration"):
@@ -143,10 +151,10 @@ def test_record_without_checked_level_fails():
 
 def test_sequencer_codes_are_read_after_cal_done():
     dump = Dump(1 / GAIN)
-    late = (5 + 12 * 11) * PERIOD
+    late = (5 + 12 * 11 + 1.5) * PERIOD
     dump.set("cal_done_d", 2 * PERIOD, 0)
     dump.set("cal_done_d", late, 1)
-    with pytest.raises(MeasureError, match="level 11 holds no frame"):
+    with pytest.raises(MeasureError, match="level 11 gives no code after cal_done"):
         convert.figures(record(dump.levels), dump.text())
 
 

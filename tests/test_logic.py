@@ -8,14 +8,16 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RUNNER = ROOT / "benches" / "logic_reset.sh"
 SEQUENCER = ROOT / "rtl" / "swecyc_sequencer.sv"
+CALIBRATOR = ROOT / "rtl" / "swecyc_calibrator.sv"
 RADIX_RESET = "      radix <= 18'd131072;\n"
+WEIGHT_RESET = "      weight <= rounded(X_HALF);\n"
 # a temporary folder of its own, never a signoff run folder
 ENVIRONMENT = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
 
 
-def run_reset_test(rtl, folder):
-    return subprocess.run(["bash", str(RUNNER), str(rtl)], cwd=folder, capture_output=True, text=True,
-                          env=ENVIRONMENT, timeout=120)
+def run_reset_test(sequencer, folder, calibrator=CALIBRATOR):
+    return subprocess.run(["bash", str(RUNNER), str(sequencer), str(calibrator)], cwd=folder, capture_output=True,
+                          text=True, env=ENVIRONMENT, timeout=120)
 
 
 def figure(result, name):
@@ -24,12 +26,12 @@ def figure(result, name):
     return int(found[0])
 
 
-def test_sequencer_leaves_no_output_unknown(tmp_path):
+def test_logic_leaves_no_output_unknown(tmp_path):
     result = run_reset_test(SEQUENCER, tmp_path)
     assert result.returncode == 0, result.stderr
     assert figure(result, "unknown_outputs") == 0
-    # 34 output bits at 68 instants: reset, release and 60 edges
-    assert figure(result, "output_checks") == 34 * 68
+    # 46 output bits of the sequencer and 21 of the calibrator at 68 instants: reset, release and 60 edges
+    assert figure(result, "output_checks") == 67 * 68
 
 
 def test_radix_without_reset_is_caught(tmp_path):
@@ -41,6 +43,23 @@ def test_radix_without_reset_is_caught(tmp_path):
     result = run_reset_test(planted, tmp_path)
     assert result.returncode == 0, result.stderr
     assert figure(result, "unknown_outputs") == 18
+
+
+def test_calibrator_weight_without_reset_is_caught(tmp_path):
+    text = CALIBRATOR.read_text()
+    assert text.count(WEIGHT_RESET) == 1
+    planted = tmp_path / "swecyc_calibrator.sv"
+    planted.write_text("// deliberate test bug: the weight port has no reset value\n"
+                       + text.replace(WEIGHT_RESET, ""))
+    result = run_reset_test(SEQUENCER, tmp_path, planted)
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "unknown_outputs") == 18
+
+
+def test_missing_calibrator_fails(tmp_path):
+    result = run_reset_test(SEQUENCER, tmp_path, tmp_path / "absent.sv")
+    assert result.returncode != 0
+    assert "unknown_outputs" not in result.stdout
 
 
 def test_missing_sequencer_fails(tmp_path):
@@ -67,7 +86,7 @@ def test_bench_without_checks_fails(tmp_path, printed):
     copy.mkdir()
     (copy / "logic_reset.sv").write_text(bench.replace(count, printed))
     (copy / "logic_reset.sh").write_text(RUNNER.read_text())
-    result = subprocess.run(["bash", str(copy / "logic_reset.sh"), str(SEQUENCER)], cwd=tmp_path,
+    result = subprocess.run(["bash", str(copy / "logic_reset.sh"), str(SEQUENCER), str(CALIBRATOR)], cwd=tmp_path,
                             capture_output=True, text=True, env=ENVIRONMENT,
                             timeout=120)
     assert result.returncode != 0
@@ -78,9 +97,9 @@ RESULTS = "results/sky130hd/swecyc_sequencer/base"
 LOGS = "logs/sky130hd/swecyc_sequencer/base"
 
 
-def run_flow(folder, **settings):
+def run_flow(folder, design="swecyc_sequencer", **settings):
     environment = dict(ENVIRONMENT, **settings)
-    return subprocess.run(["bash", str(FLOW), str(folder / "run")], capture_output=True, text=True,
+    return subprocess.run(["bash", str(FLOW), design, str(folder / "run")], capture_output=True, text=True,
                           env=environment, timeout=120)
 
 
@@ -98,9 +117,28 @@ def stand_in_flow(folder, route_metrics):
 
 
 def test_flow_without_run_folder_fails():
-    result = subprocess.run(["bash", str(FLOW)], capture_output=True, text=True, env=ENVIRONMENT, timeout=60)
+    result = subprocess.run(["bash", str(FLOW), "swecyc_sequencer"], capture_output=True, text=True,
+                            env=ENVIRONMENT, timeout=60)
     assert result.returncode != 0
     assert "run folder" in result.stderr
+
+
+@pytest.mark.parametrize("design", ["", "nodesign"])
+def test_flow_without_its_design_fails(tmp_path, design):
+    result = run_flow(tmp_path, design=design)
+    assert result.returncode != 0
+    assert "give a design" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_flow_reads_the_calibrator_results(tmp_path):
+    home = tmp_path / "flow_home"
+    home.mkdir()
+    results, logs = (folder.replace("swecyc_sequencer", "swecyc_calibrator") for folder in (RESULTS, LOGS))
+    (home / "Makefile").write_text(f"finish:\n\tmkdir -p $(WORK_HOME)/{results} $(WORK_HOME)/{logs}\n")
+    result = run_flow(tmp_path, design="swecyc_calibrator", FLOW_HOME=str(home))
+    assert result.returncode != 0
+    assert f"{results}/6_final.odb" in result.stderr
 
 
 def test_flow_without_liberty_fails(tmp_path):

@@ -3,7 +3,7 @@ import pytest
 from swecyc import sequencer, vectors
 from swecyc.measure import VREF
 
-HALF = [sequencer.X_HALF >> k for k in range(12)]
+HALF = [(1 << (sequencer.WEIGHT_FRACTION - 1)) >> k for k in range(12)]
 # search step over the range, in Q0.22
 STEP = (sequencer.X_HIGH - sequencer.X_LOW) / 2 ** sequencer.ITERATIONS
 
@@ -92,13 +92,66 @@ def test_roots_just_inside_range(gain):
 
 def test_weights_of_half_are_exact():
     assert sequencer.weights(sequencer.X_HALF) == HALF
+    assert sequencer.weights(sequencer.X_HALF, 13) == HALF + [HALF[-1] // 2]
 
 
-def test_weights_floored_at_most_twelve_steps_low():
+def test_powers_floored_at_most_two_steps_low():
     x_q22 = sequencer.to_q22(0.52)
     x = x_q22 / sequencer.ONE
-    for k, weight in enumerate(sequencer.weights(x_q22), 1):
-        assert 0 <= x ** k * sequencer.ONE - weight < 12
+    for k, power in enumerate(sequencer.powers(x_q22), 1):
+        assert 0 <= x ** k * sequencer.ONE - power < 2
+
+
+def test_weights_round_the_powers():
+    x_q22 = sequencer.to_q22(0.52)
+    x = x_q22 / sequencer.ONE
+    scale = 1 << sequencer.WEIGHT_FRACTION
+    weights = sequencer.weights(x_q22, 13)
+    assert len(weights) == 13
+    for k, weight in enumerate(weights, 1):
+        assert abs(x ** k * scale - weight) < 0.5 + 2 / 16
+    # the ring's x^1 is the radix port
+    assert weights[0] == sequencer.radix_output(x_q22)
+    # 0.52 is 136314.88 in Q0.18: x^1 rounds up
+    assert sequencer.weights(2181038)[0] == (2181038 + 8) >> 4 == 136315
+
+
+# the rebuilt code against floating point with the same x, at both ends of the search range and between
+@pytest.mark.parametrize("x_q22", [sequencer.X_LOW + 1, sequencer.X_LOW + 2, sequencer.X_HALF - 1,
+                                   sequencer.to_q22(0.51), sequencer.X_HIGH - 1, sequencer.X_HIGH])
+def test_code_within_five_hundredths_of_exact(x_q22):
+    assert sequencer.code_error_bound(x_q22) <= 0.05
+    # 13 weights on the 11-bit scale of 13-trit frames
+    assert sequencer.code_error_bound(x_q22, 13, 1024) <= 0.05
+
+
+def test_code_error_bound_over_the_range():
+    worst = max(sequencer.code_error_bound(x_q22) for x_q22 in range(sequencer.X_LOW + 1, sequencer.X_HIGH + 1, 97))
+    assert 0.002 < worst <= 0.05
+
+
+def test_code_error_bound_known_answers():
+    # exact powers of two: no error
+    assert sequencer.code_error_bound(sequencer.X_HALF) == 0
+    # one weight off by one step: 512 / 2^18 of a code, and twice that on the 11-bit scale
+    x_q22 = sequencer.X_HALF + 16
+    x = sequencer.x_value(x_q22)
+    exact = [x ** k * (1 << sequencer.WEIGHT_FRACTION) for k in range(1, 13)]
+    expected = 512 * sum(abs(weight - value) for weight, value in zip(sequencer.weights(x_q22), exact)) / (1 << 18)
+    assert sequencer.code_error_bound(x_q22) == pytest.approx(expected, rel=1e-12)
+    assert sequencer.code_error_bound(x_q22, 12, 1024) == pytest.approx(2 * expected, rel=1e-12)
+
+
+def test_codes_of_every_pattern_within_the_bound():
+    x_q22 = sequencer.X_HIGH
+    x = sequencer.x_value(x_q22)
+    weights = sequencer.weights(x_q22)
+    bound = sequencer.code_error_bound(x_q22)
+    for value in (-0.69, -0.31, -0.02, 0.0, 0.17, 0.44, 0.68):
+        trits = vectors.ideal_trits(value, 1 / x, 12)
+        fixed = 512 * sum(trit * weight for trit, weight in zip(trits, weights)) / (1 << sequencer.WEIGHT_FRACTION)
+        exact = 512 * sum(trit * x ** k for k, trit in enumerate(trits, 1))
+        assert abs(fixed - exact) <= bound
 
 
 def test_code_known_answers():
@@ -157,6 +210,7 @@ def test_radix_output_rounds():
     lambda: sequencer.search(deltas_of(40), 15),
     lambda: sequencer.weights(-1),
     lambda: sequencer.weights(sequencer.ONE),
+    lambda: sequencer.powers(sequencer.ONE),
     lambda: sequencer.pair_deltas([([0] * 16, [0] * 15)]),
 ])
 def test_refuses_bad_input(call):
@@ -172,3 +226,14 @@ def test_vectors_exercise_calibrated_weights():
     built = vectors.build()
     assert built.queued_calibrated >= 200
     assert built.calibrated_differ >= 200
+
+
+def test_vectors_share_the_calibrator():
+    built = vectors.build()
+    assert built.busy_starts >= 1
+    text = built.text()
+    # every column calibrates, at P = 1, 2, 8 and 15
+    for column in range(vectors.COLUMNS):
+        assert f"@{column} calibrate" in text
+    pairs = {int(line.split()[2]) for line in text.splitlines() if line.split()[1:2] == ["calibrate"]}
+    assert {1, 2, 8, 15} <= pairs

@@ -4,12 +4,10 @@ export PLATFORM = sky130hd
 flow_folder := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 export VERILOG_FILES = $(abspath $(flow_folder)/../rtl/swecyc_sequencer.sv)
-export SDC_FILE = $(flow_folder)/constraint.sdc
+export SDC_FILE = $(flow_folder)/swecyc_sequencer.sdc
 export SYNTH_HDL_FRONTEND = slang
-
-# skip yosys's generic abc pass: its &fraig -x never ends on the two chained
-# multipliers; the flow's own abc pass still maps the logic
-export SYNTH_ARGS = -noabc
+# the rings' clock gates map to the kit's latch gate
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 
 # the clock is slow: map for area, with the period in ps for abc
 export ABC_AREA = 1
@@ -25,4 +23,4 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # port delays count from the built tree: repair after the SDC is read again
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(flow_folder)/post_cts.tcl
-export SEQUENCER_SDC = $(SDC_FILE)
+export FLOW_SDC = $(SDC_FILE)

@@ -27,6 +27,9 @@ set_input_delay {*}$outside -min 20 [get_ports {dp dn}]
 set_output_delay {*}$outside -max [expr {0.6 * $period}] $outputs
 set_output_delay {*}$outside -min 0 $outputs
 
-# readout side: the same 40 % of the period for the sequencer
-set_input_delay {*}$outside -max [expr {0.6 * $period}] [get_ports {rst_n cal_start cal_pairs[*]}]
-set_input_delay {*}$outside -min 0 [get_ports {rst_n cal_start cal_pairs[*]}]
+# readout side and the calibrator's port: each end gets 40 % of the period, the
+# wires across the array the rest
+set_input_delay {*}$outside -max [expr {0.6 * $period}] \
+  [get_ports {rst_n cal_start cal_pairs[*] shift ready weight[*] weight_error}]
+set_input_delay {*}$outside -min 0 \
+  [get_ports {rst_n cal_start cal_pairs[*] shift ready weight[*] weight_error}]
