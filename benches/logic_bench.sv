@@ -9,8 +9,9 @@ module logic_column #(
   input  logic        rst_n,
   output logic        request,
   output logic [3:0]  pairs,
+  output logic        delta_valid,
   output logic [5:0]  delta,
-  input  logic        shift,
+  input  logic        select,
   input  logic        ready,
   input  logic [17:0] weight,
   input  logic        weight_error,
@@ -58,8 +59,9 @@ module logic_column #(
     .cal_error(cal_error),
     .request(request),
     .pairs(pairs),
+    .delta_valid(delta_valid),
     .delta(delta),
-    .shift(shift),
+    .select(select),
     .ready(ready),
     .weight(weight),
     .weight_error(weight_error),
@@ -135,6 +137,7 @@ module logic_column #(
 
   logic        done_last = 1'b0;
   logic [17:0] radix_last = RADIX_HALF;
+  logic        select_last = 1'b0;
 
   event ticked;
 
@@ -277,6 +280,10 @@ module logic_column #(
     else if (logic_bench.clocks - from > DONE_CLOCKS)
       fail($sformatf("cal_done %0d clocks after the last forced trit or the calibrator's release, at most %0d",
                      logic_bench.clocks - from, DONE_CLOCKS));
+    if (sequencer.streaming)
+      logic_bench.live_deltas++;
+    else
+      logic_bench.replayed_deltas++;
     if (from == last_forced_clock) begin
       logic_bench.alone++;
       if (waited > logic_bench.longest_alone)
@@ -310,7 +317,7 @@ module logic_column #(
   task automatic monitor();
     logic [9:0] wanted;
 
-    if ((^{load, forcing, force_up, code, code_valid, radix, cal_done, cal_error, request, pairs, delta, take}) === 1'bx)
+    if ((^{load, forcing, force_up, code, code_valid, radix, cal_done, cal_error, request, pairs, delta_valid, delta, take}) === 1'bx)
       fail("unknown output");
 
     if (code_due) begin
@@ -364,6 +371,12 @@ module logic_column #(
       fail($sformatf("no cal_done within %0d clocks of the last forced trit", COLUMNS * DONE_CLOCKS));
       late_reported = 1'b1;
     end
+
+    // chosen inside the last forced frame, past its d(2): the deltas come replayed
+    if (select === 1'b1 && select_last !== 1'b1 && sequencer.request && !sequencer.deltas_final
+        && sequencer.cycle > 4'd2)
+      logic_bench.chosen_late++;
+    select_last = select;
 
     done_last = cal_done;
     radix_last = radix;
@@ -687,6 +700,9 @@ module logic_bench;
   int    queued = 0;
   int    longest_alone = 0;
   int    busy_starts = 0;
+  int    live_deltas = 0;
+  int    chosen_late = 0;
+  int    replayed_deltas = 0;
   int    clocks = 0;
   int    last_release = -1;
   int    services [0:COLUMNS-1];
@@ -707,6 +723,9 @@ module logic_bench;
     $display("calibrations_queued = %0d", queued);
     $display("longest_alone_clocks = %0d", longest_alone);
     $display("starts_while_serving = %0d", busy_starts);
+    $display("deltas_live = %0d", live_deltas);
+    $display("deltas_replayed = %0d", replayed_deltas);
+    $display("chosen_inside_last_frame = %0d", chosen_late);
     $display("interrupted_conversions = %0d", interrupted);
     $display("failures = %0d", failures);
     $finish;
@@ -715,8 +734,9 @@ module logic_bench;
   // calibrator port, packed by column
   logic [COLUMNS-1:0]   request;
   logic [4*COLUMNS-1:0] pairs;
+  logic [COLUMNS-1:0]   delta_valid;
   logic [6*COLUMNS-1:0] delta;
-  logic [COLUMNS-1:0]   shift;
+  logic [COLUMNS-1:0]   select;
   logic [COLUMNS-1:0]   ready;
   logic [17:0]          weight;
   logic                 weight_error;
@@ -727,8 +747,9 @@ module logic_bench;
     .rst_n(rst_n),
     .request(request),
     .pairs(pairs),
+    .delta_valid(delta_valid),
     .delta(delta),
-    .shift(shift),
+    .select(select),
     .ready(ready),
     .weight(weight),
     .weight_error(weight_error),
@@ -741,8 +762,9 @@ module logic_bench;
       .rst_n(rst_n),
       .request(request[column]),
       .pairs(pairs[4 * column +: 4]),
+      .delta_valid(delta_valid[column]),
       .delta(delta[6 * column +: 6]),
-      .shift(shift[column]),
+      .select(select[column]),
       .ready(ready[column]),
       .weight(weight),
       .weight_error(weight_error),
@@ -758,7 +780,7 @@ module logic_bench;
       finish_run();
     end
     #1;
-    if (rst_n === 1'b1 && (^{shift, ready, weight, weight_error}) === 1'bx) begin
+    if (rst_n === 1'b1 && (^{select, ready, weight, weight_error}) === 1'bx) begin
       failures++;
       $display("FAIL %0s, clock %0d: unknown calibrator output", case_name, clocks);
     end

@@ -5,7 +5,7 @@ module logic_reset;
   localparam real PERIOD = 833.333;
   localparam int RESET_CLOCKS = 3;
   localparam int CHECKED_CLOCKS = 30;
-  localparam int OUTPUT_BITS = 67;
+  localparam int OUTPUT_BITS = 68;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -24,7 +24,8 @@ module logic_reset;
   logic        request;
   logic [3:0]  pairs;
   logic [5:0]  delta;
-  logic        shift;
+  logic        delta_valid;
+  logic        select;
   logic        ready;
   logic [17:0] weight;
   logic        weight_error;
@@ -47,8 +48,9 @@ module logic_reset;
     .cal_error(cal_error),
     .request(request),
     .pairs(pairs),
+    .delta_valid(delta_valid),
     .delta(delta),
-    .shift(shift),
+    .select(select),
     .ready(ready),
     .weight(weight),
     .weight_error(weight_error),
@@ -60,8 +62,9 @@ module logic_reset;
     .rst_n(rst_n),
     .request(request),
     .pairs(pairs),
+    .delta_valid(delta_valid),
     .delta(delta),
-    .shift(shift),
+    .select(select),
     .ready(ready),
     .weight(weight),
     .weight_error(weight_error),
@@ -103,12 +106,13 @@ module logic_reset;
     check_port(33, 1, cal_error);
     check_port(34, 1, request);
     check_port(35, 4, pairs);
-    check_port(39, 6, delta);
-    check_port(45, 1, take);
-    check_port(46, 1, shift);
-    check_port(47, 1, ready);
-    check_port(48, 18, weight);
-    check_port(66, 1, weight_error);
+    check_port(39, 1, delta_valid);
+    check_port(40, 6, delta);
+    check_port(46, 1, take);
+    check_port(47, 1, select);
+    check_port(48, 1, ready);
+    check_port(49, 18, weight);
+    check_port(67, 1, weight_error);
   endtask
 
   int unknown_outputs;

@@ -9,8 +9,9 @@ module swecyc_calibrator #(
   // one port a column, fields packed by column
   input  logic [COLUMNS-1:0]     request,
   input  logic [4*COLUMNS-1:0]   pairs,
+  input  logic [COLUMNS-1:0]     delta_valid,
   input  logic [6*COLUMNS-1:0]   delta,
-  output logic [COLUMNS-1:0]     shift,
+  output logic [COLUMNS-1:0]     select,
   output logic [COLUMNS-1:0]     ready,
   output logic [17:0]            weight,
   output logic                   weight_error,
@@ -138,7 +139,7 @@ module swecyc_calibrator #(
       high <= X_HIGH;
       x <= X_HALF;
       power <= X_HALF;
-      shift <= '0;
+      select <= '0;
       ready <= '0;
       weight <= rounded(X_HALF);
       weight_error <= 1'b0;
@@ -148,17 +149,18 @@ module swecyc_calibrator #(
           if (found) begin
             served <= choice;
             target <= pairs[4 * choice +: 4];
-            shift[choice] <= 1'b1;
+            select[choice] <= 1'b1;
             count <= 4'd0;
             state <= STATE_COLLECT;
           end
         end
         STATE_COLLECT: begin
-          // delta(2) first: the column's ring turns on every shift
-          stored[5'd2 + 5'(count)] <= arriving;
-          count <= count + 4'd1;
-          if (count == 4'(DELTAS - 1)) begin
-            shift[served] <= 1'b0;
+          // delta(2) first, one whenever the column marks it valid
+          if (delta_valid[served]) begin
+            stored[5'd2 + 5'(count)] <= arriving;
+            count <= count + 4'd1;
+          end
+          if (delta_valid[served] && count == 4'(DELTAS - 1)) begin
             count <= 4'd0;
             iteration <= 4'd0;
             low <= X_LOW;
@@ -193,6 +195,7 @@ module swecyc_calibrator #(
             count <= count + 4'd1;
             if (count == 4'(WEIGHTS)) begin
               ready[served] <= 1'b0;
+              select[served] <= 1'b0;
               last_served <= served;
               state <= STATE_IDLE;
             end

@@ -20,7 +20,8 @@ module swecyc_logic (
   logic        request;
   logic [3:0]  pairs;
   logic [5:0]  delta;
-  logic        shift;
+  logic        delta_valid;
+  logic        select;
   logic        ready;
   logic [17:0] weight;
   logic        weight_error;
@@ -43,8 +44,9 @@ module swecyc_logic (
     .cal_error(cal_error),
     .request(request),
     .pairs(pairs),
+    .delta_valid(delta_valid),
     .delta(delta),
-    .shift(shift),
+    .select(select),
     .ready(ready),
     .weight(weight),
     .weight_error(weight_error),
@@ -56,8 +58,9 @@ module swecyc_logic (
     .rst_n(rst_n),
     .request(request),
     .pairs(pairs),
+    .delta_valid(delta_valid),
     .delta(delta),
-    .shift(shift),
+    .select(select),
     .ready(ready),
     .weight(weight),
     .weight_error(weight_error),

@@ -19,8 +19,9 @@ module swecyc_sequencer (
   // calibrator port
   output logic        request,
   output logic [3:0]  pairs,
+  output logic        delta_valid,
   output logic [5:0]  delta,
-  input  logic        shift,
+  input  logic        select,
   input  logic        ready,
   input  logic [17:0] weight,
   input  logic        weight_error,
@@ -51,6 +52,9 @@ module swecyc_sequencer (
   logic        calibrating;
   logic [4:0]  forced_left;
   logic        first_pass;
+  logic        streaming;
+  logic        deltas_final;
+  logic [3:0]  replayed;
   logic        wrapped;
 
   // ring[0] is the weight of the next trit slot, delta_ring[0] the next forced k;
@@ -106,17 +110,27 @@ module swecyc_sequencer (
   logic accept;
   assign accept = cal_start && armed && !calibrating;
 
-  // clock gates: the rings hold most of the flops and turn on few edges
-  logic ring_clock;
-  logic delta_clock;
-  swecyc_clock_gate ring_gate (.clk(clk), .enable(normal_slot), .gated(ring_clock));
-  swecyc_clock_gate delta_gate (.clk(clk), .enable(forced_slot || shift), .gated(delta_clock));
 
   logic last_forced_trit;
   assign last_forced_trit = started && cycle == 4'd0 && previous_kind == KIND_HIGH && kind == KIND_NORMAL;
 
+  // deltas to the calibrator: live through the last forced frame when it was chosen by
+  // that frame's d(2), else replayed from the ring once the frame is over
+  logic last_frame_slot;
+  logic live_step;
+  logic replay_step;
+  assign last_frame_slot = forced_slot && forced_left == 5'd0 && slot_kind == KIND_HIGH;
+  assign live_step = last_frame_slot && ((cycle == 4'd2) ? select : streaming);
+  assign replay_step = select && deltas_final && !streaming && replayed != 4'(DELTAS);
+
+  // clock gates: the rings hold most of the flops and turn on few edges
+  logic ring_clock;
+  logic delta_clock;
+  swecyc_clock_gate ring_gate (.clk(clk), .enable(normal_slot), .gated(ring_clock));
+  swecyc_clock_gate delta_gate (.clk(clk), .enable(forced_slot || replay_step), .gated(delta_clock));
+
   // the delta ring and the accumulator go without reset: both are written before they are read
-  assign delta = request ? delta_ring[0] : 6'sd0;
+  assign delta = delta_valid ? delta_ring[DELTAS - 1] : 6'sd0;
 
   always_ff @(posedge ring_clock or negedge rst_n) begin
     if (!rst_n) begin
@@ -154,6 +168,10 @@ module swecyc_sequencer (
       pairs <= 4'd1;
       forced_left <= 5'd0;
       first_pass <= 1'b0;
+      streaming <= 1'b0;
+      deltas_final <= 1'b0;
+      replayed <= 4'd0;
+      delta_valid <= 1'b0;
       request <= 1'b0;
       take <= 1'b0;
       wrapped <= 1'b0;
@@ -173,6 +191,9 @@ module swecyc_sequencer (
         calibrating <= 1'b1;
         pairs <= (cal_pairs == 4'd0) ? 4'd1 : cal_pairs;
         first_pass <= 1'b1;
+        streaming <= 1'b0;
+        deltas_final <= 1'b0;
+        replayed <= 4'd0;
         cal_done <= 1'b0;
         cal_error <= 1'b0;
       end
@@ -189,6 +210,9 @@ module swecyc_sequencer (
         end else if (forced_left != 5'd0) begin
           kind <= (kind == KIND_LOW) ? KIND_HIGH : KIND_LOW;
           forced_left <= forced_left - 5'd1;
+          // the last forced frame: ask for the calibrator
+          if (forced_left == 5'd1)
+            request <= 1'b1;
         end else begin
           kind <= KIND_NORMAL;
         end
@@ -209,8 +233,13 @@ module swecyc_sequencer (
         first_pass <= 1'b0;
 
       // calibrator: deltas out, then weights in through a whole normal frame
-      if (last_forced_trit && calibrating)
-        request <= 1'b1;
+      if (last_frame_slot && cycle == 4'd2)
+        streaming <= select;
+      if (last_forced_trit)
+        deltas_final <= 1'b1;
+      if (replay_step)
+        replayed <= replayed + 4'd1;
+      delta_valid <= live_step || replay_step;
       if (request && ready && !take && cycle == 4'd0 && kind == KIND_NORMAL && started) begin
         request <= 1'b0;
         take <= 1'b1;

@@ -191,6 +191,16 @@ def build():
         vectors.convert(column, gain, 32, 0.17 * column)
     vectors.wait()
 
+    # the calibrator comes free inside another column's last forced frame: that column's deltas are replayed
+    vectors.case("chosen_inside_last_frame")
+    vectors.reset()
+    vectors.calibrate(0, 2.02, 1, 2)
+    vectors.convert(0, 2.02, 8, 0.1)
+    vectors.idle(1, 237)
+    vectors.calibrate(1, 1.95, 1, 1)
+    vectors.convert(1, 1.95, 8, 0.2)
+    vectors.wait()
+
     # cal_pairs = 0 runs one pair
     vectors.case("pairs_port_zero")
     vectors.reset()
@@ -264,7 +274,7 @@ def build():
     vectors.case("reset_loading")
     vectors.reset()
     vectors.calibrate(3, 1.99, 1, 0)
-    vectors.reset(282)
+    vectors.reset(270)
     vectors.convert(3, 1.99, 12, 0.53)
     vectors.calibrate(3, 1.99, 1, 4)
     vectors.convert(3, 1.99, 24, 0.63)

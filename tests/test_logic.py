@@ -30,8 +30,8 @@ def test_logic_leaves_no_output_unknown(tmp_path):
     result = run_reset_test(SEQUENCER, tmp_path)
     assert result.returncode == 0, result.stderr
     assert figure(result, "unknown_outputs") == 0
-    # 46 output bits of the sequencer and 21 of the calibrator at 68 instants: reset, release and 60 edges
-    assert figure(result, "output_checks") == 67 * 68
+    # 47 output bits of the sequencer and 21 of the calibrator at 68 instants: reset, release and 60 edges
+    assert figure(result, "output_checks") == 68 * 68
 
 
 def test_radix_without_reset_is_caught(tmp_path):
@@ -90,6 +90,19 @@ def test_bench_without_checks_fails(tmp_path, printed):
                             capture_output=True, text=True, env=ENVIRONMENT,
                             timeout=120)
     assert result.returncode != 0
+
+
+def test_bench_covers_the_shared_calibrator(tmp_path):
+    result = subprocess.run(["bash", str(ROOT / "benches" / "logic_bench.sh"), str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True, env=ENVIRONMENT, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "failures") == 0
+    assert figure(result, "calibrations_checked") >= 40
+    for name in ("calibrations_queued", "starts_while_serving", "deltas_live", "deltas_replayed",
+                 "chosen_inside_last_frame"):
+        assert figure(result, name) >= 1, name
+    # no other column queued: cal_done at most 256 clocks after the last forced trit
+    assert figure(result, "longest_alone_clocks") <= 256
 
 
 FLOW = ROOT / "flow" / "run.sh"
