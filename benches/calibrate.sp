@@ -2,7 +2,7 @@ calibration alone on transistors: the forcing sequence and the radix search
 .include benches/converter.spice
 
 * calibration at +Vref/4 from the start; cal_start is first seen at edge 21, so
-* the forced frames start at edge 25 and cal_done rises at edge 299
+* the forced frames start at edge 25 and cal_done rises at edge 287
 vstart start_source 0 pwl(0 0 'lead + 20.5 * period' 0 'lead + 20.5 * period + edge' {vdd})
 xrstart start_source cal_start sky130_fd_pr__res_generic_po w=0.5 l=10
 
@@ -23,7 +23,7 @@ vinput input_source 0 pwl(0 {calibration_input} change {calibration_input} 'chan
 set num_threads=1
 shell ln -sf "$ROOT/build/rtl/swecyc_logic.vvp" swecyc_logic.vvp
 save v(vdd) v(xdut.outp) v(xdut.outn) v(dp) v(dn) v(force) v(force_up)
-tran 1n 250.9u 0 5n
+tran 1n 240.9u 0 5n
 let period = 833.333e-9
 let lead = 50e-9
 let half = period / 2
