@@ -31,15 +31,20 @@ Block diagram
                 +-------------+ strobe +-----------------------+
                                          | dp dn
                 +------------------------+------------------------------+
-                | swecyc_sequencer: frames, forcing, radix search,      |
-                | weights, code rebuild                                 |
-                +--+--------------------------------------------------+-+
-                   | load force force_up                              | code radix cal_done
+                | swecyc_sequencer: frames, forcing, forced-pair sums,  |
+                | weight ring, code rebuild                             |
+                +--+-----------------------+--------------------------+-+
+                   | load force force_up   | calibrator port          | code radix cal_done
+                                   +-------+--------------------------+
+                                   | swecyc_calibrator, one an array: |
+                                   | radix search, weights            |
+                                   +----------------------------------+
 
 The analog top is swecyc_adc. Its core (the folded-cascode OTA, its
 switched-capacitor common-mode feedback and the 16-unit MIM array) is drawn
 in Magic; the switches, comparators and clock generator are schematics. The
-sequencer is synthesisable SystemVerilog.
+column logic is synthesisable SystemVerilog: a sequencer in every column and
+one calibrator shared by the columns of an array.
 
 Pins
 ----
@@ -109,6 +114,57 @@ The sequencer's pins:
      - output
      - Calibration finished; its search ended at an edge of the range and
        x = 0.5 was kept
+   * - request
+     - output
+     - To the calibrator: from the start of the last forced frame until the
+       weights begin to load
+   * - pairs[3:0]
+     - output
+     - P, the search's target
+   * - delta_valid, delta[5:0]
+     - output
+     - One summed difference delta(k) a clock, delta(2) first, signed
+   * - select
+     - input
+     - The calibrator serves this column
+   * - ready
+     - input
+     - The weights are ready
+   * - weight[17:0], weight_error
+     - input
+     - x^k, unsigned with 18 fraction bits; the search's ``cal_error``
+   * - take
+     - output
+     - The column takes one weight a clock, x^1 to x^13
+
+The calibrator's pins, for C columns (parameter ``COLUMNS``); the fields of
+column c sit at bit c, or at bits 4c and 6c of ``pairs`` and ``delta``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk, rst_n
+     - input
+     - Converter clock; asynchronous reset, active low
+   * - request[C-1:0], pairs[4C-1:0]
+     - input
+     - The columns' requests and their P
+   * - delta_valid[C-1:0], delta[6C-1:0]
+     - input
+     - The columns' summed differences
+   * - take[C-1:0]
+     - input
+     - The served column takes the weight on the port
+   * - select[C-1:0], ready[C-1:0]
+     - output
+     - One column served; its weights are ready
+   * - weight[17:0], weight_error
+     - output
+     - To every column: x^k rounded to 18 fraction bits, and ``cal_error``
 
 Operating conditions
 --------------------
@@ -164,15 +220,61 @@ decode as follows.
 
 Calibration holds the input at +Vref/4 (+175 mV). After ``cal_start`` the
 sequencer runs P pairs of 16-cycle frames, the first of each pair with d(1)
-forced to 0 and the second with d(1) forced to +1, sums the trit differences
-per k, and searches x in (0.4706, 0.5333] by 14 halvings, evaluating
-sum d(k) x^(k-1) by Horner's rule with two multiply-adds a clock. It then
-builds the weights x^1 to x^12 and raises ``cal_done`` 126 clocks after the
-last forced trit, at every P (the sequencer's bench). A calibration takes
-32 P + 126 clocks from the first forced frame, 382 clocks (318 us) at
-P = 8. The conversion in progress when ``cal_start`` is seen gives no code.
-A search that ends at either edge of its range raises ``cal_error`` and
-keeps x = 0.5.
+forced to 0 and the second with d(1) forced to +1, and sums the trit
+differences per k in a ring of 15 registers that turns once a forced trit.
+The calibrator searches x in (0.4706, 0.5333] by 14 halvings, evaluating
+sum delta(k) x^(k-1) by Horner's rule with one multiply-add a clock, and
+builds the weights x^1 to x^13 with the same multiplier. The sequencer keeps
+the weights in a ring that turns once a trit slot and stands at x^1 at every
+frame start, so the rebuild reads only its head. A conversion in progress when
+``cal_start`` is seen gives no code, and codes given before ``cal_done``
+rises use the weights from before.
+
+The calibrator serves one column at a time. A column that asks while another
+is served waits, and a free calibrator takes the next requesting column after
+the last one served.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 60
+
+   * - Step
+     - Clocks
+     - Port
+   * - Request
+     -
+     - ``request`` rises as the last forced frame starts
+   * - Choice
+     - 1
+     - A free calibrator raises ``select`` of the next requesting column
+   * - Differences
+     - 15
+     - ``delta_valid`` marks delta(2) to delta(16), one a clock: as the last
+       forced frame decides them when ``select`` came by its d(2), otherwise
+       read again from the ring once the frame is over
+   * - Search
+     - 210
+     - 14 iterations of 15 multiply-adds; ``ready`` rises with x
+   * - Weights
+     - 13
+     - From the column's next frame start, ``take`` takes x^1 to x^12 into
+       the ring's tail as the rebuild reads the old ones, then x^13; on the
+       last, ``cal_done`` rises with ``radix`` = x^1 and ``cal_error``
+
+With no other column queued, ``cal_done`` rises 229 clocks after the last
+forced trit, at every P, and 241 clocks when the calibrator came free inside
+the last forced frame. A queued column's ``cal_done`` comes at most 256
+clocks after the calibrator's release (the logic bench checks both bounds). A
+calibration of a column alone takes 32 P + 229 clocks from the first forced
+frame, 485 clocks (404 us) at P = 8. A search that ends at either edge of its
+range raises ``cal_error`` and keeps x = 0.5.
+
+The calibrator computes x and the powers x^k in unsigned fixed point with 22
+fraction bits, each power the last one times x and floored, and the Horner
+sum with 8 integer bits. The ring holds each weight rounded to 18 fraction
+bits. Over every x of the search range, 512 sum d(k) x^k before rounding lies
+at most 0.0099 LSB from floating point with the same x for the 12 weights,
+and 0.022 LSB on the 11-bit scale of 13 weights (``swecyc/sequencer.py``).
 
 Model
 -----

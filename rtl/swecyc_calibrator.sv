@@ -77,6 +77,8 @@ module swecyc_calibrator #(
   logic [21:0]        middle;
   logic signed [29:0] operand;
   logic [21:0]        factor;
+  logic signed [18:0] excess;
+  logic signed [48:0] partial;
   logic signed [52:0] product;
   logic signed [29:0] scaled;
   logic signed [29:0] addend;
@@ -103,7 +105,10 @@ module swecyc_calibrator #(
     end
   end
 
-  assign product = operand * $signed({1'b0, factor});
+  // x = 1/2 + excess with |excess| < 0.034: the multiplier takes the excess only
+  assign excess = 19'($signed({1'b0, factor}) - $signed({1'b0, X_HALF}));
+  assign partial = operand * excess;
+  assign product = (53'(operand) <<< (FRACTION - 1)) + 53'(partial);
   assign scaled = $signed(product[FRACTION + 29:FRACTION]);
   assign horner_next = scaled + addend;
 
