@@ -386,3 +386,17 @@ ss_hot and 1.44 mV at tt, against the 1.5 mV row. Three attempts, none kept:
 Row ``model_match`` stays pending. Shown by the model bench at the five
 corners and scratch transfer benches at trtol 1, with means, and with d(1)
 forced, at tt and ff_cold.
+
+Column logic over its area budget
+---------------------------------
+
+The first split sequencer came out of the stock flow at 40,739 um2 of core
+against the 40,000 um2 budget, and synthesis had removed its x^13 register,
+which nothing reads until 13-trit frames exist; kept, it would have added
+about 1,500 um2. The rings' enable multiplexers and reset flip-flops made a
+quarter of the cells. The weight ring and the accumulator now share a clock
+gate enabled on trit slots, the ring of forced-pair sums has a gate of its
+own, neither that ring nor the accumulator is reset (both are written before
+they are read, and the port shows zero until a sum is valid), and the x^13
+register is kept. The same flow then gave 29,954 um2. Shown by
+``flow/run.sh swecyc_sequencer`` before and after, 2026-12-21.
