@@ -16,6 +16,9 @@ export ABC_AREA = 1
 export ABC_CLOCK_PERIOD_IN_PS = 833333
 
 export CORE_UTILIZATION = 40
+# keep the pins on the die edge clear of the power stripes' via stacks at the
+# core edge: with 1 um the met3 pins came within spacing of VSS
+export CORE_MARGIN = 4
 
 # free sites beside each cell ease pin access to the adder cells, and the one
 # site at every legalisation also keeps conb_1 from breaking npc.2
