@@ -110,7 +110,6 @@ module swecyc_sequencer (
   logic accept;
   assign accept = cal_start && armed && !calibrating;
 
-
   logic last_forced_trit;
   assign last_forced_trit = started && cycle == 4'd0 && previous_kind == KIND_HIGH && kind == KIND_NORMAL;
 
