@@ -495,8 +495,13 @@ Area and power
      - 
      - 0.018 mW
      - 0.020 mW
-   * - swecyc_sequencer, sky130hd
-     - 181,329 um2 core (8,517 logic cells and 2,370 taps, 44 %
+   * - swecyc_sequencer, sky130hd, one a column
+     - 30,830 um2 core (13,186 um2 of cells from synthesis, 40 %
+       utilization)
+     - not simulated
+     - not simulated
+   * - swecyc_calibrator, sky130hd, one an array (four columns)
+     - 85,414 um2 core (34,557 um2 of cells from synthesis, 40 %
        utilization)
      - not simulated
      - not simulated
@@ -504,6 +509,11 @@ Area and power
      - 
      - 0.248 mW
      - 0.287 mW
+
+The logic's areas are from ``flow/run.sh swecyc_sequencer`` and
+``flow/run.sh swecyc_calibrator`` (the stock flow, routed with no violation
+and no negative slack at the slow and fast Liberty corners), 2026-12-21, which
+took 369 s and 1,012 s of one thread.
 
 Power by block is from ``make power`` (``benches/power.sp``, six conversions
 across the range after a warm-up frame, a separate supply meter for each
