@@ -400,3 +400,14 @@ own, neither that ring nor the accumulator is reset (both are written before
 they are read, and the port shows zero until a sum is valid), and the x^13
 register is kept. The same flow then gave 29,954 um2. Shown by
 ``flow/run.sh swecyc_sequencer`` before and after, 2026-12-21.
+
+Flow pins within spacing of the power stripes
+---------------------------------------------
+
+A flow of the sequencer with the calibrator port stalled in detailed routing
+at 10 violations through eleven iterations: met3 pins on the die edge (pairs,
+delta, delta_valid, load) sat within spacing of VSS where a met4 stripe's via
+stack landed at the core's edge, 1 um inside. Both flows now keep 4 um
+between core and die edge, which leaves the core area as it was. Shown by
+``flow/run.sh swecyc_sequencer`` (stopped), then the same run with the margin,
+routed with no violation, 2026-12-21.
