@@ -226,7 +226,8 @@ The calibrator searches x in (0.4706, 0.5333] by 14 halvings, evaluating
 sum delta(k) x^(k-1) by Horner's rule with one multiply-add a clock, and
 builds the weights x^1 to x^13 with the same multiplier. The sequencer keeps
 the weights in a ring that turns once a trit slot and stands at x^1 at every
-frame start, so the rebuild reads only its head. A conversion in progress when
+frame start, so the rebuild reads only its head; x^13 waits in a register
+beside it, for 13-trit frames to turn the ring through. A conversion in progress when
 ``cal_start`` is seen gives no code, and codes given before ``cal_done``
 rises use the weights from before.
 

@@ -398,7 +398,8 @@ quarter of the cells. The weight ring and the accumulator now share a clock
 gate enabled on trit slots, the ring of forced-pair sums has a gate of its
 own, neither that ring nor the accumulator is reset (both are written before
 they are read, and the port shows zero until a sum is valid), and the x^13
-register is kept. The same flow then gave 29,954 um2. Shown by
+register is kept. The same flow then gave 29,954 um2, and 30,830 um2 once the
+differences were also streamed through the last forced frame. Shown by
 ``flow/run.sh swecyc_sequencer`` before and after, 2026-12-21.
 
 Flow pins within spacing of the power stripes
