@@ -1,8 +1,10 @@
-calibration alone on transistors: the forcing sequence and the radix search
+calibration alone on transistors: the forcing sequence and five levels, with the radix searched over the forced trits
 .include benches/converter.spice
 
 * calibration at +Vref/4 from the start; cal_start is first seen at edge 21, so
-* the forced frames start at edge 25 and cal_done rises at edge 287
+* the forced frames start at edge 25. The run ends with the five levels, at edge 131,
+* long before cal_done (edge 287): the post script searches the forced trits with the
+* calibrator's bit-true twin, which convert checks against the calibrator itself
 vstart start_source 0 pwl(0 0 'lead + 20.5 * period' 0 'lead + 20.5 * period + edge' {vdd})
 xrstart start_source cal_start sky130_fd_pr__res_generic_po w=0.5 l=10
 
@@ -23,7 +25,7 @@ vinput input_source 0 pwl(0 {calibration_input} change {calibration_input} 'chan
 set num_threads=1
 shell ln -sf "$ROOT/build/rtl/swecyc_logic.vvp" swecyc_logic.vvp
 save v(vdd) v(xdut.outp) v(xdut.outn) v(dp) v(dn) v(force) v(force_up)
-tran 1n 240.9u 0 5n
+tran 1n 110.1u 0 5n
 let period = 833.333e-9
 let lead = 50e-9
 let half = period / 2
@@ -82,8 +84,6 @@ while index < 5
   let index = index + 1
 end
 
-eprvcd clk_d dp_d dn_d load_d code_valid_d cal_done_d cal_error_d
-+ radix0_d radix1_d radix2_d radix3_d radix4_d radix5_d radix6_d radix7_d radix8_d
-+ radix9_d radix10_d radix11_d radix12_d radix13_d radix14_d radix15_d radix16_d radix17_d > calibrate.vcd
+eprvcd clk_d dp_d dn_d load_d > calibrate.vcd
 .endc
 .end

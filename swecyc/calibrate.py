@@ -3,7 +3,7 @@
 import sys
 
 from . import measure, vcd
-from .convert import RADIX_AGREEMENT, calibration, level_frames, radix_figures, read_record
+from .convert import RADIX_AGREEMENT, level_frames, radix_figures, read_record, residue_gain, twin_radix
 from .measure import MeasureError
 from .records import post
 
@@ -11,7 +11,8 @@ from .records import post
 def figures(record_text, dump_text):
     record, levels, _, held, first = read_record(record_text)
     signals = vcd.read(dump_text)
-    _, radix, gain = calibration(record, signals)
+    # the deck ends before the calibrator would: its twin searches the forced trits, as convert checks
+    radix, gain = twin_radix(signals), residue_gain(record)
     out = {"radix_x": radix, "radix_g": 1 / radix, "residue_g": gain, "radix_agreement": abs(radix - 1 / gain)}
     trits = [level_trits for level_trits, _ in level_frames(signals, levels)]
     out.update(radix_figures(radix, levels, held, first, trits))

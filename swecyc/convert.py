@@ -2,7 +2,7 @@
 
 import sys
 
-from . import measure, vcd
+from . import measure, sequencer, vcd
 from .measure import MeasureError
 from .records import post
 
@@ -12,6 +12,7 @@ EIGHT = 8
 # the levels after them are converted with the calibrated weights
 SEARCH_LEVELS = 10
 RADIX_AGREEMENT = 0.0005
+FORCED_LENGTH = 16
 
 # level pairs whose first trits agree: r(1) runs from -0.525 to +0.175 V and
 # from -0.175 to +0.525 V, which straddle the calibration's +/-0.35 V
@@ -111,11 +112,43 @@ def calibration(record, signals):
     if vcd.level(signals["cal_error_d"], end) != 0:
         raise MeasureError("cal_error is set")
     radix = vcd.word(signals, "radix", RADIX_BITS, end) / 2 ** RADIX_BITS
+    return done[0], radix, residue_gain(record)
+
+
+def forced_trits(signals):
+    """d(1..16) of the pair's two forced conversions, d(1) forced to 0 and then to +1: the 16-clock frames."""
+    for name in ("clk_d", "dp_d", "dn_d", "load_d"):
+        if name not in signals:
+            raise MeasureError(f"dump lacks {name}")
+    clock = vcd.edges(signals["clk_d"])
+    loads = vcd.edges(signals["load_d"])
+    found = []
+    for start, following in zip(loads, loads[1:]):
+        later = [edge for edge in clock if edge > start]
+        if sum(edge <= following for edge in later) == FORCED_LENGTH:
+            found.append([measure.trit(vcd.level(signals["dp_d"], later[k] + 1e-12),
+                                       vcd.level(signals["dn_d"], later[k] + 1e-12))
+                          for k in range(1, FORCED_LENGTH + 1)])
+    if len(found) != 2:
+        raise MeasureError(f"{len(found)} forced frames in the dump, one pair expected")
+    return found
+
+
+def twin_radix(signals):
+    """The radix port's x as the calibrator computes it from the forced trits, by its bit-true twin."""
+    low, high = forced_trits(signals)
+    x_q22, error = sequencer.search(sequencer.pair_deltas([(low, high)]), 1)
+    if error:
+        raise MeasureError("the search over the forced trits ends at an edge of its range")
+    return sequencer.radix_value(sequencer.radix_output(x_q22))
+
+
+def residue_gain(record):
+    """G from the held residues r(1), r(2) of the two forced conversions."""
     r1_zero, r2_zero, r1_up, r2_up = need(record, "r1_zero", "r2_zero", "r1_up", "r2_up")
     vdd = need(record, "vdd")[0]
     dp_zero, dn_zero, dp_up, dn_up = (int(value > 0.5 * vdd) for value in need(record, "dp2_zero", "dn2_zero", "dp2_up", "dn2_up"))
-    gain = measure.loop_gain((r1_zero, r2_zero), (r1_up, r2_up), measure.trit(dp_zero, dn_zero), measure.trit(dp_up, dn_up))
-    return done[0], radix, gain
+    return measure.loop_gain((r1_zero, r2_zero), (r1_up, r2_up), measure.trit(dp_zero, dn_zero), measure.trit(dp_up, dn_up))
 
 
 def normal_gain(levels, held, first, trits):
@@ -152,7 +185,7 @@ def figures(record_text, dump_text):
     search, checked = levels[:SEARCH_LEVELS], levels[SEARCH_LEVELS:]
     trits = [level_trits for level_trits, _ in level_frames(signals, search)]
     codes = [measure.rebuild(level_trits, radix) for level_trits in trits]
-    out = {"radix_x": radix, "radix_g": 1 / radix, "residue_g": gain}
+    out = {"radix_x": radix, "radix_g": 1 / radix, "residue_g": gain, "radix_twin_difference": radix - twin_radix(signals)}
     for number, (code, level_trits) in enumerate(zip(codes, trits), 1):
         out[f"code{number}"] = code
         out[f"code{number}_x_half"] = measure.rebuild(level_trits, 0.5)
@@ -174,8 +207,8 @@ def figures(record_text, dump_text):
     if abs(radix - 1 / gain) > RADIX_AGREEMENT:
         out["radix_disagreement"] = radix - 1 / gain
         return out
-    # the line fit stands for the sequencer's codes only while they agree
-    if out["code_mismatches"]:
+    # the line fit stands for the sequencer's codes and radix only while they agree with the twin's
+    if out["code_mismatches"] or out["radix_twin_difference"]:
         return out
     eight_inputs, eight_codes = inputs[:EIGHT], codes[:EIGHT]
     out["inl_lsb"] = measure.best_fit_deviation(eight_inputs, eight_codes)
@@ -191,6 +224,8 @@ def main(argv=None):
         return 0
     if "radix_disagreement" in result:
         print(f"convert: no inl_lsb: calibrated x {result['radix_x']:.6f} and 1/G {1 / result['residue_g']:.6f} from the residues differ by more than {RADIX_AGREEMENT}")
+    elif result["radix_twin_difference"]:
+        print("convert: no inl_lsb: the calibrator's radix differs from its twin's over the same forced trits")
     else:
         print("convert: no inl_lsb: the sequencer's codes after calibration differ from the codes rebuilt from their trits")
     return 1

@@ -3,10 +3,10 @@ import pytest
 from swecyc import calibrate, measure
 from swecyc.measure import MeasureError
 
-from .test_convert import GAIN, LEVELS, Dump, record
+from .test_convert import GAIN, LEVELS, RADIX, Dump, record
 
 
-def figures(radix=1 / GAIN, normal_gain=GAIN, levels=LEVELS, **options):
+def figures(radix=RADIX, normal_gain=GAIN, levels=LEVELS, **options):
     dump = Dump(radix, levels=levels, **options)
     return calibrate.figures(record(dump.levels, normal_gain=normal_gain), dump.text())
 
@@ -34,7 +34,7 @@ def test_two_zero_levels_fail():
 
 
 def test_missing_dump_signal_fails():
-    dump = Dump(1 / GAIN)
+    dump = Dump(RADIX)
     text = dump.text().replace(" load_d ", " other_d ")
     with pytest.raises(MeasureError):
         calibrate.figures(record(dump.levels), text)
@@ -42,3 +42,11 @@ def test_missing_dump_signal_fails():
 
 def test_main_without_files_fails(tmp_path):
     assert calibrate.main([str(tmp_path)]) == 1
+
+
+def test_radix_comes_from_the_forced_trits_not_the_port():
+    result = figures(radix=0.5)
+    assert result["radix_x"] == pytest.approx(1 / GAIN, abs=5e-6)
+    result = figures(forced_gain=2.01, normal_gain=2.01)
+    assert result["radix_x"] == pytest.approx(1 / 2.01, abs=1e-5)
+    assert result["radix_error"] == pytest.approx(0, abs=1e-5)

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from swecyc import convert, measure
+from swecyc import convert, measure, vcd
 from swecyc.measure import MeasureError
 
 PERIOD = 1000e-9
@@ -20,17 +20,29 @@ def convert_trits(value, count=12, gain=GAIN):
     return trits
 
 
+def forced_trits(forced, gain=GAIN, value=STEP / 4):
+    """d(1..16) of a conversion of +Vref/4 with d(1) forced."""
+    return [forced] + convert_trits(gain * value - forced * STEP, 15, gain)
+
+
+# the radix that the calibrator's twin finds over the ideal forced trits, 2.5e-6 below 1 / GAIN
+RADIX = 0.5025100708007812
+
+
 class Dump:
     """A value change dump of an ideal converter, one level a frame, edges every PERIOD."""
 
-    def __init__(self, radix, levels=LEVELS, error=0, done=True, code_shift=0, input_offset=0.0, done_at=2):
+    def __init__(self, radix=RADIX, levels=LEVELS, error=0, done=True, code_shift=0, input_offset=0.0, done_at=2,
+                 forced=(0, 1), forced_gain=GAIN):
         self.changes, names = {}, ["clk_d", "dp_d", "dn_d", "load_d", "code_valid_d", "cal_done_d", "cal_error_d"]
         names += [f"code{bit}_d" for bit in range(10)] + [f"radix{bit}_d" for bit in range(18)]
         self.names = names
         for name in names:
             self.set(name, 0.0, 0)
         start = 5
-        edges = start + 12 * (len(levels) + 2)
+        # the forced pair follows the levels, and a load closes its second frame
+        pair = start + 12 * len(levels)
+        edges = pair + 32 + 14
         for edge in range(edges):
             self.set("clk_d", edge * PERIOD, 1)
             self.set("clk_d", (edge + 0.5) * PERIOD, 0)
@@ -57,6 +69,16 @@ class Dump:
                 self.set(f"code{bit}_d", valid, (code >> bit) & 1)
             self.set("code_valid_d", valid, 1)
             self.set("code_valid_d", valid + PERIOD, 0)
+        for number, first in enumerate(forced):
+            frame = pair + 16 * number
+            self.set("load_d", frame * PERIOD + 1e-9, 1)
+            self.set("load_d", (frame + 1) * PERIOD + 1e-9, 0)
+            for k, d in enumerate(forced_trits(first, forced_gain), 1):
+                when = (frame + k + 0.9) * PERIOD
+                self.set("dp_d", when, int(d == 1))
+                self.set("dn_d", when, int(d >= 0))
+        self.set("load_d", (pair + 32) * PERIOD + 1e-9, 1)
+        self.set("load_d", (pair + 33) * PERIOD + 1e-9, 0)
 
     def set(self, name, time, value):
         self.changes.setdefault(round(time * 1e12), []).append((name, value))
@@ -88,7 +110,7 @@ def record(levels, gain=GAIN, normal_gain=GAIN, drop=()):
     return "\n".join(line for line in lines if not line.startswith(drop)) + "\n"
 
 
-def run(radix=1 / GAIN, normal_gain=GAIN, **options):
+def run(radix=RADIX, normal_gain=GAIN, **options):
     dump = Dump(radix, **options)
     return convert.figures(record(dump.levels, normal_gain=normal_gain), dump.text())
 
@@ -100,7 +122,7 @@ def test_calibrated_converter_is_linear():
     assert result["inl_lsb"] < 1.0
     assert result["code_mismatches"] == 0
     assert result["power_mw"] == pytest.approx(1.8 * 210e-3 + 1.15e-3 - 0.45e-3, abs=1e-6)
-    assert result["code1"] == measure.rebuild(convert_trits(LEVELS[0]), 1 / GAIN)
+    assert result["code1"] == measure.rebuild(convert_trits(LEVELS[0]), RADIX)
     assert result["zero_after_overload_lsb"] < 1.0
     assert result["held_input_error_mv"] == pytest.approx(0.2, abs=1e-6)
 
@@ -130,27 +152,27 @@ def test_cal_error_fails():
 def test_sequencer_code_mismatch_is_counted():
     result = run(code_shift=3)
     assert result["code_mismatches"] == len(LEVELS) - convert.SEARCH_LEVELS
-    assert result["code11"] == measure.rebuild(convert_trits(-0.35), 1 / GAIN) + 3
-    assert result["code1"] == measure.rebuild(convert_trits(LEVELS[0]), 1 / GAIN)
+    assert result["code11"] == measure.rebuild(convert_trits(-0.35), RADIX) + 3
+    assert result["code1"] == measure.rebuild(convert_trits(LEVELS[0]), RADIX)
     assert "inl_lsb" not in result
 
 
 # level 11's frame loads at edge 125, is sampled at 126 and gives its code at 138
 def test_frame_sampled_before_cal_done_is_checked_by_its_code():
     result = run(done_at=127.2)
-    assert result["code11"] == measure.rebuild(convert_trits(-0.35), 1 / GAIN)
+    assert result["code11"] == measure.rebuild(convert_trits(-0.35), RADIX)
     assert result["code_mismatches"] == 0
     assert "inl_lsb" in result
 
 
 def test_record_without_checked_level_fails():
-    dump = Dump(1 / GAIN, levels=LEVELS[:10])
+    dump = Dump(RADIX, levels=LEVELS[:10])
     with pytest.raises(MeasureError, match="checked after calibration"):
         convert.figures(record(dump.levels), dump.text())
 
 
 def test_sequencer_codes_are_read_after_cal_done():
-    dump = Dump(1 / GAIN)
+    dump = Dump(RADIX)
     late = (5 + 12 * 11 + 1.5) * PERIOD
     dump.set("cal_done_d", 2 * PERIOD, 0)
     dump.set("cal_done_d", late, 1)
@@ -159,21 +181,21 @@ def test_sequencer_codes_are_read_after_cal_done():
 
 
 def test_garbled_dump_fails():
-    dump = Dump(1 / GAIN)
+    dump = Dump(RADIX)
     text = dump.text().replace("#", "@", 3)
     with pytest.raises(MeasureError):
         convert.figures(record(dump.levels), text)
 
 
 def test_missing_record_line_fails():
-    dump = Dump(1 / GAIN)
+    dump = Dump(RADIX)
     text = "\n".join(line for line in record(dump.levels).splitlines() if not line.startswith("r2_up"))
     with pytest.raises(MeasureError, match="r2_up"):
         convert.figures(text, dump.text())
 
 
 def test_level_without_frame_fails():
-    dump = Dump(1 / GAIN)
+    dump = Dump(RADIX)
     levels = list(dump.levels) + [(13, 1.0, 1.1, 0.1)]
     with pytest.raises(MeasureError, match="level 13"):
         convert.figures(record(levels), dump.text())
@@ -192,13 +214,35 @@ def test_radix_error_known_answer():
 
 
 def test_radix_error_needs_first_residues():
-    dump = Dump(1 / GAIN)
+    dump = Dump(RADIX)
     with pytest.raises(MeasureError, match="r\\(1\\) of level 8"):
         convert.figures(record(dump.levels, drop=("first 8 ",)), dump.text())
 
 
 def test_chord_levels_must_agree_in_first_trit():
     levels = [-0.6125, -0.4375, -0.1, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0, -0.35, 0.35]
-    dump = Dump(1 / GAIN, levels=levels)
+    dump = Dump(RADIX, levels=levels)
     with pytest.raises(MeasureError, match="no level at -0.2625"):
         convert.figures(record(dump.levels), dump.text())
+
+
+def test_twin_radix_of_the_forced_pair_known_answer():
+    dump = Dump()
+    assert convert.twin_radix(vcd.read(dump.text())) == pytest.approx(1 / GAIN, abs=5e-6)
+    assert run()["radix_twin_difference"] == 0
+
+
+def test_radix_that_differs_from_the_twin_prints_no_inl():
+    result = run(radix=RADIX + 2 ** -18)
+    assert result["radix_twin_difference"] == pytest.approx(2 ** -18, abs=1e-12)
+    assert "inl_lsb" not in result
+
+
+def test_forced_pair_in_the_wrong_order_fails():
+    with pytest.raises(MeasureError, match="edge of its range"):
+        run(forced=(1, 0))
+
+
+def test_dump_without_a_forced_pair_fails():
+    with pytest.raises(MeasureError, match="0 forced frames"):
+        run(forced=())
