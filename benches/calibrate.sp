@@ -1,6 +1,11 @@
 calibration alone on transistors: the forcing sequence and five levels, with the radix searched over the forced trits
 .include benches/converter.spice
 
+* gear integration: with the trapezoidal rule the calibrated x moved by 2.8e-4
+* at tt between truncation tolerances of 7 and 1, as settling errors did
+* (design review, Convergence)
+.option method=gear
+
 * calibration at +Vref/4 from the start; cal_start is first seen at edge 21, so
 * the forced frames start at edge 25. The run ends with the five levels, at edge 131,
 * long before cal_done (edge 287): the post script searches the forced trits with the

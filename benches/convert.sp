@@ -1,6 +1,11 @@
 calibration with eight DC conversions during the radix search, on transistors
 .include benches/converter.spice
 
+* gear integration: with the trapezoidal rule the calibrated x moved by 2.8e-4
+* at tt between truncation tolerances of 7 and 1, as settling errors did
+* (design review, Convergence)
+.option method=gear
+
 * calibration at +Vref/4 from the start; cal_start is first seen at edge 21, so
 * the forced frames start at edge 25 and cal_done rises at edge 287
 vstart start_source 0 pwl(0 0 'lead + 20.5 * period' 0 'lead + 20.5 * period + edge' {vdd})

@@ -1,6 +1,11 @@
 residue settling of the converter, amplify and hold
 .include spice/swecyc_adc.spice
 
+* gear integration: trapezoidal steps at a truncation tolerance of 7 read up to 0.13 mV
+* of integration error as settling, and at 1 still 0.10 mV (ff_cold); gear at 7 reads the
+* converged run within 0.1 uV at every corner (design review, convergence table)
+.option method=gear
+
 .param period = 833.333n
 .param half = {period / 2}
 .param long = 2u

@@ -581,3 +581,124 @@ names the sign-off run.
        (14 iterations of 15 multiply-adds and 11 weights, 221 clocks) at
        about half the area.
      - logic_flow (1760 s of one thread).
+
+Review of the built specification
+---------------------------------
+
+A fourth review ran the built specification again in a fresh clone and read
+it against scratch runs at converged simulator settings and at input levels
+the benches do not use; the plan's column logic was read with it. Figures
+are from scratch runs of 2026-12-21 named in each row, unless the row names
+the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - The benches that read residues ran at ngspice's default truncation
+       tolerance of 7, whose integration error is as large as their
+       limits. settle read 0.135 mV at ff_cold where the converged run
+       reads 0.0007 mV; the model's transfer at -0.69 V sat 1.93 mV from
+       the converged run at ff_cold.
+     - serious
+     - Each bench whose figure is a residue, a code or a radix runs at a
+       setting chosen by a convergence run (table below), set by an
+       ``.option`` line in its own deck.
+     - The convergence table below.
+   * - 31
+     - The configuration's ``xtrtol`` acts only in decks with XSPICE parts,
+       so the model's transfer deck ran at a tolerance of 7 whatever the
+       configuration said.
+     - moderate
+     - The transfer deck and the block decks carry their own options.
+     - The convergence table; the model bench's deck as written in its
+       run folder.
+   * - 32
+     - The model missed the converged transistors' r(1) by up to 2.12 mV at
+       ff_cold, following d(1) and sloping within each branch, because its
+       reference term took the charge at the reference pins (which also
+       charges the Cs plates' parasitics) or a closed-loop step (which
+       counts the OTA's finite gain twice).
+     - serious
+     - MODEL_FIX
+     - MODEL_COVER
+   * - 33
+     - The calibrated x missed the chord gain of normal conversions at other
+       levels while agreeing with the forced residues (3.9e-4 at ss_hot,
+       2.6e-4 at ff_cold at a truncation tolerance of 1, levels moved by
+       +37.1 mV).
+     - serious
+     - RADIX_FIX
+     - RADIX_COVER
+   * - 34
+     - Each column carried the whole sequencer with two 30 x 23 multipliers:
+       8,517 cells in 181,329 um2 of core. A serial datapath in each column
+       would need about 4,900 clocks of arithmetic, over two hours a corner
+       of transistor simulation.
+     - serious
+     - The logic splits. swecyc_sequencer stays in each column with a
+       weight ring that turns on trit slots only; swecyc_calibrator, one an
+       array, runs the search and the powers of x with one multiplier for
+       one column at a time. ``cal_done`` rises 229 clocks after the
+       column's last forced trit when no other column waits.
+     - Own row ``sequencer_area`` (30,830 um2 against 40,000 um2 in the
+       flow run of 2026-12-21); logic_bench with four columns on one
+       calibrator, ``cal_start`` while another column is served;
+       logic_reset over both modules.
+   * - 35
+     - The README gave core_gain as 72.1 dB at ff where its run gave
+       73.3 dB.
+     - minor
+     - Figures in the README and the datasheet are taken from the last
+       fresh-clone run and name it.
+     - README, results table.
+   * - 36
+     - ``make tb`` stopped with make's error on an unmet row before
+       printing the codes, the line fit and the radix.
+     - moderate
+     - The target prints the bench's results whatever its rows, then
+       exits with the bench's status; ``make calibrate`` likewise.
+     - ``make tb`` in a fresh clone.
+
+Convergence
+-----------
+
+Each bench whose figure is read from a residue, a code or a radix was run
+once more at converged settings: truncation tolerance 1, reltol 1e-4,
+abstol 1e-14, vntol 1e-7, chgtol 1e-17 and half the bench's step limit. Its
+setting is the cheapest found whose figure moves by less than a tenth of its
+limit against that run. CPU times are of one thread with 9 to 15 other
+simulations on the 8 cores, so they compare with each other and not with the
+README's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 14 30 28
+
+   * - Bench
+     - Figure, a tenth of its limit
+     - Setting
+     - Chosen against converged
+     - CPU a run, chosen and converged
+   * - settle
+     - error_mv, 0.05 mV
+     - gear, trtol 7
+     - 0.0010, 0.0009, 0.0020, 0.0013, 0.0006 mV against 0.0011, 0.0009,
+       0.0020, 0.0013, 0.0007 mV at tt, ss, ss_hot, ff and ff_cold. The
+       trapezoidal default read 0.0267 to 0.135 mV (ff_cold), and trtol 1
+       still 0.0982 mV at ff_cold.
+     - 178 to 219 s, 1,160 to 1,265 s (trapezoidal at 7: 128 s)
+   * - offset
+     - offset_lsb, 0.8 LSB
+     - trapezoidal, trtol 7 (unchanged)
+     - Samples 1 to 5 at tt: +0.169, -0.755, +0.066, +1.937, +1.755 LSB
+       against +0.178, -0.749, +0.079, +1.956, +1.769 LSB, worst move
+       0.019 LSB (sample 4). Samples 6 to 20 were not run converged.
+     - 68 s, 633 s
+CONVERT_ROWS

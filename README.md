@@ -26,15 +26,22 @@ Each code is then rebuilt as 512 + 512 sum d(k) x^k.
             +-------------+ strobe +-----------------------+
                                      | dp dn
             +------------------------+------------------------------+
-            | swecyc_sequencer (SystemVerilog): frames, forcing,    |
-            | radix search, weights, code rebuild                   |
-            +--+--------------------------------------------------+-+
-               | load force force_up                              | code radix cal_done cal_error
+            | swecyc_sequencer (SystemVerilog), one a column:       |
+            | frames, forcing, forced-pair sums, weight ring, code  |
+            +--+-----------------------+--------------------------+-+
+               | load force force_up   | request, deltas,         | code radix cal_done cal_error
+                                       | weights, cal_error       |
+            +--------------------------+---------------------------+
+            | swecyc_calibrator (SystemVerilog), one an array:       |
+            | radix search and powers of x, one multiplier           |
+            +--------------------------------------------------------+
 ```
 
 The leaf cells are xschem schematics in `xschem/`; `spice/swecyc_core.spice`
-and `spice/swecyc_adc.spice` join them. The sequencer is
-`rtl/swecyc_sequencer.sv` and runs inside ngspice through d_cosim with Icarus.
+and `spice/swecyc_adc.spice` join them. Each column carries its own
+`rtl/swecyc_sequencer.sv`; one `rtl/swecyc_calibrator.sv` serves the columns
+of an array in turn. `rtl/swecyc_logic.sv` joins one sequencer and a
+one-column calibrator, and runs inside ngspice through d_cosim with Icarus.
 
 ## Results
 
