@@ -45,6 +45,10 @@ xdut vinp vinn vrefp vcm vrefn ibias clk load force force_up dp dn vdd 0 swecyc_
 
 .control
 set num_threads=1
+* tolerances from a convergence run (Design failures, "Model missed the transistor
+* residue transfer"): at the default trtol of 7 the largest residue carries 2 mV of
+* integration error
+option trtol=1 reltol=1e-4
 save v(xdut.outp) v(xdut.outn) v(vinp) v(vinn) v(xdut.p1) v(dp) v(dn)
 tran 0.5n 18.85u 0 5n
 let residue = v(xdut.outp) - v(xdut.outn)

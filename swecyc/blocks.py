@@ -12,8 +12,13 @@ from pathlib import Path
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-# core, switches and loop copy; comparators apart (benches/model_blocks.sp says why)
-DECKS = {"model_blocks": "blocks.record", "model_comparators": "comparators.record"}
+# core, switches and loop copy; comparators apart (benches/model_blocks.sp says why);
+# the strobe's kick on the whole converter, which needs the converter's SPICE levels
+DECKS = {"model_blocks": "blocks.record", "model_comparators": "comparators.record", "model_kick": "kick.record"}
+CONVERTER_DECKS = ("model_kick",)
+ADC = ROOT / "spice" / "swecyc_adc.spice"
+REFERENCES = ROOT / "benches" / "references.spice"
+KICK_LEVELS = 11
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 TIMEOUT_S = 600
 TRANSFER_POINTS = 37
@@ -22,7 +27,7 @@ SIDES = ("p", "n")
 KEYS = ("corner", "temperature_c", "vdd_v", "vref_v", "cs_f", "cf_f", "x_total_f", "ch_f",
         "ch_output_f", "hold_total_f", "ota_input_f", "ota_output_v", "ota_input_v", "slew_current_a",
         "tau_amplify_s", "tau_hold_s", "noise_density_v2_hz", "noise_density_10khz_v2_hz",
-        "threshold_up_v", "threshold_down_v", "cpu_seconds")
+        "threshold_up_v", "threshold_down_v", "kick_held_v", "kick_input_v", "kick_trit", "cpu_seconds")
 PER_SIDE = ("cs_f", "cf_f", "x_total_f", "ch_f", "ch_output_f", "hold_total_f", "ota_input_f",
             "slew_current_a")
 # ngspice lines that void a run; gmin and source stepping warnings are not among them,
@@ -159,6 +164,7 @@ def parameters_from(values, header_text, cpu_seconds):
             raise MeasureError(f"the {side} comparator's bisection did not close in its window")
     threshold_up = _within("upper threshold", value("threshold_up"), 0, 0.70)
     threshold_down = _within("lower threshold", value("threshold_down"), -0.70, 0)
+    kick_held, kick_input, kick_trit = kick_from(values, vdd)
 
     parameters = {"corner": corner, "temperature_c": temperature, "vdd_v": vdd, "vref_v": vref}
     parameters.update(capacitors)
@@ -168,8 +174,40 @@ def parameters_from(values, header_text, cpu_seconds):
         "tau_hold_s": 1 / (2 * math.pi * crossing_hold),
         "noise_density_v2_hz": floor, "noise_density_10khz_v2_hz": flicker,
         "threshold_up_v": threshold_up, "threshold_down_v": threshold_down,
+        "kick_held_v": kick_held, "kick_input_v": kick_input, "kick_trit": kick_trit,
         "cpu_seconds": _within("CPU time", float(cpu_seconds), 0, 1e5)})
     return {key: parameters[key] for key in KEYS}
+
+
+def kick_from(values, vdd):
+    """Held outputs, the OTA input step that the strobe leaves on the input node, and the
+    comparators' trit, of each level of the kick bench."""
+    def value(name):
+        if name not in values:
+            raise MeasureError(f"record lacks {name}")
+        return values[name]
+
+    if value("complete_kick") != 1:
+        raise MeasureError("the kick bench stopped before its end")
+    if value("kick_levels") != KICK_LEVELS:
+        raise MeasureError(f"kick record has {value('kick_levels'):g} levels, not {KICK_LEVELS}")
+    _within("kick bench vdd", value("kick_vdd"), vdd - 1e-3, vdd + 1e-3)
+    held, steps, trits = [], [], []
+    for level in range(KICK_LEVELS):
+        held.append(_within(f"kick held output {level}", value(f"kick_held_{level}"), -0.8, 0.8))
+        # the hold loop has settled before the strobe: the input sits at a fraction of a mV
+        _within(f"kick input before the strobe {level}", value(f"kick_before_{level}"), -1e-3, 1e-3)
+        steps.append(_within(f"kick input step {level}",
+                             value(f"kick_carried_{level}") - value(f"kick_before_{level}"), -0.02, 0.02))
+        up, down = (value(f"kick_{side}_{level}") > vdd / 2 for side in ("dp", "dn"))
+        if up and not down:
+            raise MeasureError(f"kick level {level}: the upper comparator is high and the lower one low")
+        trits.append(1 if up else 0 if down else -1)
+    if any(later <= earlier for earlier, later in zip(held, held[1:])):
+        raise MeasureError("kick held outputs do not rise level by level")
+    if any(later < earlier for earlier, later in zip(trits, trits[1:])) or set(trits) != {-1, 0, 1}:
+        raise MeasureError("kick levels do not give -1, 0 and +1 in rising order")
+    return held, steps, trits
 
 
 def _check_number(key, value):
@@ -200,6 +238,11 @@ def check_parameters(parameters):
                 raise MeasureError(f"block parameter {key}: five or more values expected")
             for number in value:
                 _check_number(key, number)
+        elif key in ("kick_held_v", "kick_input_v", "kick_trit"):
+            if not isinstance(value, list) or len(value) != KICK_LEVELS:
+                raise MeasureError(f"block parameter {key}: {KICK_LEVELS} values expected")
+            for number in value:
+                _check_number(key, number)
         else:
             _check_number(key, value)
     if len(parameters["ota_output_v"]) != len(parameters["ota_input_v"]):
@@ -215,6 +258,20 @@ def load_parameters(path):
     return check_parameters(parameters)
 
 
+def converter_deck(bench, header, netlist):
+    """A bench of swecyc_adc with the run's models and cells, and the converter's own SPICE levels."""
+    lines = bench.read_text().splitlines()
+    adc = [line for line in ADC.read_text().splitlines() if not line.lower().startswith(".include")]
+    deck = [lines[0], f".include {header}", f".include {netlist}", *adc]
+    for line in lines[1:]:
+        if line.lower().startswith(".include spice/swecyc_adc.spice"):
+            continue
+        if line.lower().startswith(".include benches/references.spice"):
+            line = f".include {REFERENCES}"
+        deck.append(line)
+    return "\n".join(deck) + "\n"
+
+
 def write_deck(directory, name, header, netlist):
     """The bench with the header and the netlist included after its title line."""
     for path in (header, netlist):
@@ -222,9 +279,13 @@ def write_deck(directory, name, header, netlist):
             raise MeasureError(f"{path} does not exist")
         if any(character.isspace() for character in str(path)):
             raise MeasureError(f"{path}: ngspice cannot include a path with spaces")
-    title, _, body = (ROOT / "benches" / f"{name}.sp").read_text().partition("\n")
+    bench = ROOT / "benches" / f"{name}.sp"
     deck = directory / f"{name}.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    if name in CONVERTER_DECKS:
+        deck.write_text(converter_deck(bench, header, netlist))
+    else:
+        title, _, body = bench.read_text().partition("\n")
+        deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
     return deck
 
 

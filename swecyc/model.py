@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import sequencer
+from . import measure, sequencer
 from .measure import VREF, MeasureError
 from .sequencer import FORCED_TRITS, NORMAL_TRITS
 
@@ -31,6 +31,8 @@ class Blocks:
     node counted: cs and cf join X to the Cs plate and to the output, x_total is all of X,
     ch joins Ch's input-side plate to the output side (ch_output of it to the output net
     itself), hold_total is all of that plate, and ota_input is the OTA input node's own.
+    kick_input_v is the step that the comparators' strobe leaves on the OTA input node
+    for the amplify phase, at the held outputs kick_held_v where they decided kick_trit.
     """
 
     cs: float
@@ -50,6 +52,9 @@ class Blocks:
     threshold_down: float
     vref: float = VREF
     temperature_c: float = 27.0
+    kick_held_v: np.ndarray = ()
+    kick_input_v: np.ndarray = ()
+    kick_trit: np.ndarray = ()
 
     def __post_init__(self):
         self.ota_output_v = np.asarray(self.ota_output_v, dtype=float)
@@ -65,6 +70,15 @@ class Blocks:
         self._transfer = PchipInterpolator(self.ota_output_v, self.ota_input_v, extrapolate=False)
         self._slope = self._transfer.derivative()
         self._end_slopes = (slopes[0], slopes[-1])
+        self.kick_held_v = np.asarray(self.kick_held_v, dtype=float)
+        self.kick_input_v = np.asarray(self.kick_input_v, dtype=float)
+        self.kick_trit = np.asarray(self.kick_trit, dtype=int)
+        if not self.kick_held_v.shape == self.kick_input_v.shape == self.kick_trit.shape \
+                or self.kick_held_v.ndim != 1:
+            raise MeasureError("kick table: three lists of equal length expected")
+        if self.kick_held_v.size and (set(self.kick_trit.tolist()) != {-1, 0, 1}
+                                      or np.any(np.diff(self.kick_held_v) <= 0)):
+            raise MeasureError("kick table needs rising held outputs with each trit")
 
     @property
     def kt(self):
@@ -84,6 +98,19 @@ class Blocks:
         slope = self._slope(np.clip(output, low, high))
         slope = np.where(output < low, self._end_slopes[0], slope)
         return np.where(output > high, self._end_slopes[1], slope)
+
+    def kick(self, held, trit):
+        """OTA input step left by the strobe, interpolated among the bench's levels of the same trit."""
+        held = np.asarray(held, dtype=float)
+        step = np.zeros(held.shape)
+        if not self.kick_held_v.size:
+            return step
+        trit = np.broadcast_to(trit, held.shape)
+        for value in (-1, 0, 1):
+            chosen = self.kick_trit == value
+            where = trit == value
+            step[where] = np.interp(held[where], self.kick_held_v[chosen], self.kick_input_v[chosen])
+        return step
 
     # totals at the OTA input in each phase
     @property
@@ -142,7 +169,8 @@ def ideal_blocks(gain_db=None, unit=250e-15):
 
 CAPACITORS = ("cs_f", "cf_f", "x_total_f", "ch_f", "ch_output_f", "hold_total_f", "ota_input_f")
 KEYS = ("temperature_c", "vref_v", *CAPACITORS, "ota_output_v", "ota_input_v", "slew_current_a",
-        "tau_amplify_s", "tau_hold_s", "noise_density_v2_hz", "threshold_up_v", "threshold_down_v")
+        "tau_amplify_s", "tau_hold_s", "noise_density_v2_hz", "threshold_up_v", "threshold_down_v",
+        "kick_held_v", "kick_input_v", "kick_trit")
 
 
 def blocks_from(values):
@@ -193,6 +221,13 @@ def blocks_from(values):
     if outputs.shape != inputs.shape or outputs.ndim != 1 or not np.all(np.isfinite(outputs)) \
             or not np.all(np.isfinite(inputs)):
         raise MeasureError("OTA transfer: lists of equal length and finite values expected")
+    try:
+        kick = [np.asarray(values[key], dtype=float) for key in ("kick_held_v", "kick_input_v", "kick_trit")]
+    except (TypeError, ValueError):
+        raise MeasureError("kick table: lists of numbers expected") from None
+    if not all(np.all(np.isfinite(column)) for column in kick) or not np.all(np.abs(kick[1]) < 0.02) \
+            or not np.all(np.isin(kick[2], (-1, 0, 1))):
+        raise MeasureError("kick table: finite steps under 20 mV and trits of -1, 0 or +1 expected")
     return Blocks(cs=capacitances["cs_f"], cf=capacitances["cf_f"], x_total=capacitances["x_total_f"],
                   ch=capacitances["ch_f"], ch_output=capacitances["ch_output_f"],
                   hold_total=capacitances["hold_total_f"], ota_input=capacitances["ota_input_f"],
@@ -200,7 +235,8 @@ def blocks_from(values):
                   slew_current=positive["slew_current_a"], tau_amplify=positive["tau_amplify_s"],
                   tau_hold=positive["tau_hold_s"], noise_density=positive["noise_density_v2_hz"],
                   threshold_up=number("threshold_up_v"), threshold_down=number("threshold_down_v"),
-                  vref=positive["vref_v"], temperature_c=number("temperature_c"))
+                  vref=positive["vref_v"], temperature_c=number("temperature_c"),
+                  kick_held_v=kick[0], kick_input_v=kick[1], kick_trit=kick[2].astype(int))
 
 
 def load_blocks(path):
@@ -218,12 +254,15 @@ class Converter:
     conservation on the OTA input side gives
 
         hold:     Ch v = Q_h + (C_hold + Cg) F(v) - Cg F_carried
-        amplify:  Cf v = (Cs + Cf) v_hold - Cs d Vref + (C_x + Cg) F(v) - Cg F(v_hold)
+        amplify:  Cf v = (Cs + Cf) v_hold - Cs d Vref + (C_x + Cg) F(v) - Cg (F(v_hold) + K(v_hold))
 
     where Q_h = Ch v_amplify for a residue, and (Ch - Ch_out) v_in after a load, whose
     Ch_out part of Ch sees the output, shorted then, instead of the input;
     Cg carries the OTA input of the phase before (none after a load, which resets the
-    node). Each phase then settles for PHASE_TIME, slewing first where the step is large.
+    node). K is the step that the comparators' strobe leaves on Cg: they strobe as p1e
+    falls and kick the outputs, and the hold loop answers through Ch until p1 falls; K
+    follows their decisions, not a forced d. Each phase then settles for PHASE_TIME,
+    slewing first where the step is large.
     """
 
     def __init__(self, blocks, noise=True, seed=1, input_noise=0.0):
@@ -266,8 +305,9 @@ class Converter:
 
     def _amplify(self, held, trit):
         blocks = self.blocks
+        carried = blocks.input_for(held) + blocks.kick(held, self.decide(held))
         constant = ((blocks.cs + blocks.cf) * held - blocks.cs * trit * blocks.vref
-                    - blocks.ota_input * blocks.input_for(held)) / blocks.cf
+                    - blocks.ota_input * carried) / blocks.cf
         constant = constant + self._draw(blocks.x_reset_noise, np.shape(held))
         final = self._solve(constant, blocks.amplify_total / blocks.cf)
         final = final + self._draw(blocks.amplify_ota_noise, np.shape(final))
@@ -330,6 +370,30 @@ class Converter:
         weights = sequencer.weights(x_q22)
         trits, _ = self.run(inputs)
         return np.array([sequencer.code(list(column), weights) for column in trits.T])
+
+
+def chord_gain(converter, low, high):
+    """Loop gain of two normal conversions of one d(1): the held r(1) step over the held-input step."""
+    inputs = np.array([low, high], dtype=float)
+    if not np.all(np.isfinite(inputs)):
+        raise MeasureError("chord inputs are not finite")
+    noise, converter.noise = converter.noise, False
+    try:
+        trits, residues = converter.run(inputs, cycles=2)
+    finally:
+        converter.noise = noise
+    if trits[0, 0] != trits[0, 1]:
+        raise MeasureError(f"inputs {low} and {high} V differ in d(1)")
+    return measure.chord_gain((residues[0, 0], residues[1, 0]), (residues[0, 1], residues[1, 1]))
+
+
+def radix_against_chords(converter, x_q22, chords):
+    """Calibrated x, the mean chord gain of the (low, high) input pairs, and x - 1/G_chord."""
+    if not chords:
+        raise MeasureError("no chords given")
+    gain = sum(chord_gain(converter, low, high) for low, high in chords) / len(chords)
+    x = sequencer.x_value(x_q22)
+    return {"x": x, "chord_gain": gain, "x_error": x - 1 / gain}
 
 
 # coherent record: an odd number of cycles in 4096 points

@@ -9,13 +9,12 @@ import numpy as np
 
 from . import blocks as block_benches
 from . import model, sequencer
+from .convert import CHORDS
 from .measure import MeasureError
 from .records import read_pairs
 
 ROOT = Path(__file__).resolve().parent.parent
 TRANSFER_DECK = ROOT / "benches" / "model_transfer.sp"
-ADC = ROOT / "spice" / "swecyc_adc.spice"
-REFERENCES = ROOT / "benches" / "references.spice"
 TRANSFER_LEVELS = 9
 
 # forced pairs of the product, from the noise study (Calibration in the datasheet)
@@ -24,16 +23,7 @@ PAIRS = 8
 
 def transfer_deck(header, netlist):
     """The transfer bench with the run's models and cells, and the converter's own SPICE levels."""
-    bench = TRANSFER_DECK.read_text().splitlines()
-    adc = [line for line in ADC.read_text().splitlines() if not line.lower().startswith(".include")]
-    lines = [bench[0], f".include {header}", f".include {netlist}", *adc]
-    for line in bench[1:]:
-        if line.lower().startswith(".include spice/swecyc_adc.spice"):
-            continue
-        if line.lower().startswith(".include benches/references.spice"):
-            line = f".include {REFERENCES}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+    return block_benches.converter_deck(TRANSFER_DECK, header, netlist)
 
 
 def read_transfer(text):
@@ -80,6 +70,9 @@ def corner_figures(blocks, transfer, noise_seed):
     codes = converter.convert(model.tone(), x_q22)
     figures = model.spectrum(codes)
     worst, predicted = match_error(converter, transfer)
+    # the convert bench's radix check on the model, noise off as ngspice's devices are silent
+    quiet = model.Converter(blocks, noise=False)
+    chords = model.radix_against_chords(quiet, quiet.calibrate(PAIRS)[0], CHORDS)
     curve = np.linspace(-model.VREF, model.VREF, 281)
     return {
         "sndr_db": figures["sndr_db"],
@@ -88,6 +81,9 @@ def corner_figures(blocks, transfer, noise_seed):
         "match_error_mv": worst,
         "model_radix": 1 / sequencer.x_value(x_q22),
         "model_cal_error": int(error),
+        "model_x": chords["x"],
+        "model_chord_gain": chords["chord_gain"],
+        "model_x_error": chords["x_error"],
         "noise_estimate_uv": blocks.input_noise() * 1e6,
     }, {"levels_dbfs": figures["levels_dbfs"].tolist(), "codes": codes.tolist(),
         "transfer_input": transfer["input"].tolist(), "transfer_residue": transfer["residue"].tolist(),

@@ -63,6 +63,15 @@ def test_good_record_known_values():
     assert result["cpu_seconds"] == 6.5
 
 
+def test_kick_table_known_values():
+    result = parameters()
+    assert result["kick_held_v"][0] == -0.693736 and result["kick_held_v"][10] == 0.694064
+    # the step the strobe leaves: after p1 falls less before the strobe, either sign
+    assert result["kick_input_v"][0] == pytest.approx(0.00180058 - 0.000363744, rel=1e-12)
+    assert result["kick_input_v"][10] == pytest.approx(-0.00190106 + 0.000137265, rel=1e-12)
+    assert result["kick_trit"] == [-1] * 4 + [0] * 3 + [1] * 4
+
+
 def test_thresholds_keep_their_sides():
     result = parameters(replaced(("threshold_up 0.173975", "threshold_up 0.19"),
                                  ("threshold_down -0.173975", "threshold_down -0.16")))
@@ -114,6 +123,18 @@ def test_bad_records_fail(name):
     [("ch_from_hb_n 1.04333E-12", "ch_from_hb_n 5.2E-13")],
     [("noise_floor 3.14946E-16", "noise_floor 3.14946E-14")],
     [("noise_floor_frequency 1E+07", "noise_floor_frequency 1E+06")],
+    # the kick bench stopped early, lost a level or a line, or read the wrong node
+    [("complete_kick 1", "complete_kick 0")],
+    [("kick_levels 11", "kick_levels 10")],
+    [("kick_carried_7 -0.000553062\n", "")],
+    [("kick_carried_2 0.000997321", "kick_carried_2 0.05")],
+    [("kick_before_8 -7.53326E-05", "kick_before_8 -0.2")],
+    [("kick_held_3 -0.247984", "kick_held_3 -0.6")],
+    # decisions out of order, or the upper comparator high with the lower one low
+    [("kick_dn_0 1.54646E-07", "kick_dn_0 1.8")],
+    [("kick_dp_4 4.65715E-07", "kick_dp_4 1.8")],
+    [("kick_dn_7 1.8", "kick_dn_7 0")],
+    [("kick_vdd 1.8", "kick_vdd 1.62")],
 ])
 def test_implausible_records_fail(pairs):
     with pytest.raises(MeasureError):

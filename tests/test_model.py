@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 
@@ -131,11 +132,18 @@ def test_block_parameters_read():
     assert blocks.input_for(-0.9) == pytest.approx(0.000190778)
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "infinite", "rising", "short"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "infinite", "rising", "short", "kick_missing",
+                                    "kick_trit", "kick_step"])
 def test_block_parameters_refused(damage):
     values = parameters()
     if damage == "missing":
         del values["cf_f"]
+    elif damage == "kick_missing":
+        del values["kick_input_v"]
+    elif damage == "kick_trit":
+        values["kick_trit"] = [2] * len(values["kick_trit"])
+    elif damage == "kick_step":
+        values["kick_input_v"] = [0.05] * len(values["kick_input_v"])
     elif damage == "garbled":
         values["ch_f"] = "1.05e-12 F"
     elif damage == "infinite":
@@ -155,3 +163,91 @@ def test_block_parameters_file_missing(tmp_path):
     garbled.write_text(json.dumps(parameters())[:-20])
     with pytest.raises(MeasureError):
         model.load_blocks(garbled)
+
+
+def test_chord_gain_of_finite_gain():
+    gain_db = 60
+    blocks = model.ideal_blocks(gain_db=gain_db)
+    gain = 10 ** (gain_db / 20)
+    hold = 1 / (1 + blocks.hold_node_total / (blocks.ch * gain))
+    amplify = 1 / (1 + blocks.amplify_total / (blocks.cf * gain))
+    converter = model.Converter(blocks, noise=True)
+    expected = 2 * amplify * hold
+    assert model.chord_gain(converter, -0.6125, -0.2625) == pytest.approx(expected, rel=1e-9)
+    assert model.chord_gain(converter, 0.6125, 0.2625) == pytest.approx(expected, rel=1e-9)
+    assert converter.noise
+    assert expected < 2 * (1 - 2e-3)
+
+
+def test_chord_gain_sees_the_capacitor_ratio():
+    # Cs 1 % over Cf: G = 1 + Cs / Cf, both orders of the pair
+    blocks = model.ideal_blocks()
+    blocks.cs *= 1.01
+    blocks.x_total = blocks.cs + blocks.cf
+    converter = model.Converter(blocks, noise=False)
+    assert model.chord_gain(converter, 0.25, 0.6) == pytest.approx(2.01, rel=1e-6)
+    assert model.chord_gain(converter, 0.6, 0.25) == pytest.approx(2.01, rel=1e-6)
+
+
+@pytest.mark.parametrize("pair", [(-0.3, 0.3), (0.25, 0.3), (float("nan"), 0.4)])
+def test_chord_gain_refused(pair):
+    with pytest.raises(MeasureError):
+        model.chord_gain(ideal(), *pair)
+
+
+def test_radix_against_chords():
+    converter = ideal()
+    x_q22 = sequencer.to_q22(0.501)
+    figures = model.radix_against_chords(converter, x_q22, ((-0.6125, -0.2625), (0.2625, 0.6125)))
+    assert figures["chord_gain"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["x"] == pytest.approx(0.501, abs=1e-6)
+    assert figures["x_error"] == pytest.approx(0.001, abs=1e-6)
+    with pytest.raises(MeasureError):
+        model.radix_against_chords(converter, x_q22, ())
+
+
+def kicked_blocks(steps):
+    # an ideal converter whose OTA input node holds 0.5 pF, with a kick table of three levels a trit
+    blocks = model.ideal_blocks()
+    blocks.ota_input = 0.5e-12
+    held = [-0.6, -0.4, -0.2, -0.1, 0.0, 0.1, 0.2, 0.4, 0.6]
+    trits = [-1, -1, -1, 0, 0, 0, 1, 1, 1]
+    return rebuilt(blocks, kick_held_v=held, kick_input_v=steps, kick_trit=trits)
+
+
+def rebuilt(blocks, **changes):
+    return model.Blocks(**{**{field.name: getattr(blocks, field.name) for field in dataclasses.fields(blocks)},
+                           **changes})
+
+
+def test_kick_moves_the_residue_by_cg_over_cf():
+    steps = [2e-3, 1.5e-3, 1e-3, 0.6e-3, 0.0, -0.6e-3, -1e-3, -1.5e-3, -2e-3]
+    converter = model.Converter(kicked_blocks(steps), noise=False)
+    plain = model.Converter(kicked_blocks([0.0] * 9), noise=False)
+    inputs = np.array([-0.5, -0.05, 0.3])
+    # interpolated among each trit's own levels; Cg over Cf is 0.5 pF over 0.5 pF
+    expected = -np.array([1.75e-3, 0.3e-3, -1.25e-3])
+    moved = converter.residue_transfer(inputs) - plain.residue_transfer(inputs)
+    assert moved == pytest.approx(expected, rel=1e-3)
+
+
+def test_kick_follows_the_comparators_not_the_forced_trit():
+    steps = [2e-3, 1.5e-3, 1e-3, 0.6e-3, 0.0, -0.6e-3, -1e-3, -1.5e-3, -2e-3]
+    converter = model.Converter(kicked_blocks(steps), noise=False)
+    plain = model.Converter(kicked_blocks([0.0] * 9), noise=False)
+    inputs = np.array([0.3])
+    for forced in (0, 1):
+        _, kicked = converter.run(inputs, cycles=2, forced=forced)
+        _, clean = plain.run(inputs, cycles=2, forced=forced)
+        assert kicked[1] - clean[1] == pytest.approx([1.25e-3], rel=1e-3)
+
+
+@pytest.mark.parametrize("change", [
+    {"kick_trit": [-1, -1, -1, 0, 0, 0, 0, 0, 0]},
+    {"kick_held_v": [-0.6, -0.4, -0.2, -0.1, 0.0, 0.1, 0.2, 0.4, 0.4]},
+    {"kick_input_v": [0.0] * 8},
+])
+def test_kick_table_refused(change):
+    blocks = kicked_blocks([0.0] * 9)
+    with pytest.raises(MeasureError):
+        rebuilt(blocks, **change)
