@@ -19,19 +19,20 @@ xrforce_up force_up 0 sky130_fd_pr__res_generic_po w=0.5 l=10
 
 * cycles 0 to 3 warm up at zero, as the bias and the common-mode loop settle from
 * the supply ramp; cycle 4 + k holds level k, which changes 200 ns before the p2
-* that loads it
+* that loads it. The levels alternate in sign and grow, so the largest come last:
+* at ss the first -0.70 V hold after the warm-up had not settled
 .param change = {lead + 4 * period - 200n}
-vinput input_source 0 pwl(0 0 change 0 'change + edge' -0.70
-+ 'change + period' -0.70 'change + period + edge' -0.55
-+ 'change + 2 * period' -0.55 'change + 2 * period + edge' -0.40
-+ 'change + 3 * period' -0.40 'change + 3 * period + edge' -0.25
-+ 'change + 4 * period' -0.25 'change + 4 * period + edge' -0.10
-+ 'change + 5 * period' -0.10 'change + 5 * period + edge' 0
-+ 'change + 6 * period' 0 'change + 6 * period + edge' 0.10
-+ 'change + 7 * period' 0.10 'change + 7 * period + edge' 0.25
-+ 'change + 8 * period' 0.25 'change + 8 * period + edge' 0.40
-+ 'change + 9 * period' 0.40 'change + 9 * period + edge' 0.55
-+ 'change + 10 * period' 0.55 'change + 10 * period + edge' 0.70)
+vinput input_source 0 pwl(0 0 change 0 'change + edge' 0
++ 'change + period' 0 'change + period + edge' -0.10
++ 'change + 2 * period' -0.10 'change + 2 * period + edge' 0.10
++ 'change + 3 * period' 0.10 'change + 3 * period + edge' -0.25
++ 'change + 4 * period' -0.25 'change + 4 * period + edge' 0.25
++ 'change + 5 * period' 0.25 'change + 5 * period + edge' -0.40
++ 'change + 6 * period' -0.40 'change + 6 * period + edge' 0.40
++ 'change + 7 * period' 0.40 'change + 7 * period + edge' -0.55
++ 'change + 8 * period' -0.55 'change + 8 * period + edge' 0.55
++ 'change + 9 * period' 0.55 'change + 9 * period + edge' -0.70
++ 'change + 10 * period' -0.70 'change + 10 * period + edge' 0.70)
 vinp inp_source 0 0.8
 vinn inn_source 0 0.8
 einp inp_drive inp_source input_source 0 0.5

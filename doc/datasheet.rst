@@ -185,12 +185,18 @@ the corner, the hold and amplify phases give
 .. code-block:: text
 
    hold:     Ch v = Q_h + (C_hold + Cg) F(v) - Cg F_carried
-   amplify:  Cf v = (Cs + Cf) v_hold - Cs d Vref + (C_x + Cg) F(v) - Cg F(v_hold)
+   amplify:  Cf v = (Cs + Cf) v_hold - Cs d Vref + (C_x + Cg) F(v) - Cg (F(v_hold) + K(v_hold))
 
 where Q_h = Ch v_amplify for a residue and (Ch - Ch_out) v_in after a load,
 C_x and C_hold are all the capacitance of X and of Ch's input-side plate, Cg
 is the OTA input node's own, and F_carried is the OTA input left on Cg by the
-phase before (none after a load, which resets the node). Cf and Ch include the
+phase before (none after a load, which resets the node). K is the step that
+the comparators' strobe leaves on Cg for the amplify phase. The comparators
+strobe as p1e falls and kick the OTA outputs, and the hold loop answers
+through Ch until p1 falls and cuts the OTA input node off. K follows the
+comparators' decisions and the held value (about +2.4 mV at -0.69 V and
+-2.1 mV at +0.69 V at ff_cold, 0.35 % of the residue through Cg/Cf = 1.29),
+also when the sequencer forces d(1). Cf and Ch include the
 couplings of X and of Ch's plate to the nets that carry the output (Ch_out of
 Ch faces the output itself, which is shorted while Ch loads the input). Each
 phase settles for 400 ns, slewing at twice the OTA's largest output current
@@ -200,9 +206,10 @@ the table above. The calibration and the code rebuild run the sequencer's own
 fixed-point arithmetic (``swecyc/sequencer.py``, bit for bit as the RTL).
 
 Every parameter comes from block simulations at the same corner or mismatch
-sample, in the same sign-off run (``benches/model_blocks.sp`` and
-``benches/model_comparators.sp`` on the extracted core and the switches' and
-comparators' schematics):
+sample, in the same sign-off run (``benches/model_blocks.sp``,
+``benches/model_comparators.sp`` and ``benches/model_kick.sp`` on the
+extracted core and the switches', comparators' and clock generator's
+schematics):
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +230,13 @@ comparators' schematics):
    * - Thresholds
      - Ten-step bisection of each comparator's decision
    * - Vref
-     - Operating point of the references loaded by both ladders
+     - Operating point of the references loaded by both ladders; the Cs
+       plates reach it late in p2 within 2 uV (transfer bench at ff_cold)
+   * - K, the strobe's step on the OTA input node
+     - Transient of swecyc_adc loading a level every cycle, 11 held levels
+       from -0.70 to +0.70 V: the OTA input 1 ns after p1 falls less its
+       value 8 ns before, with each level's decisions; the model interpolates
+       among the levels of its own trit
 
 Noise is an estimate: ngspice's devices are silent in transient, so the model
 adds the kT/C of each sampling (2 kT C_node / C_fb^2 at the output) and the

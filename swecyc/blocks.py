@@ -181,7 +181,7 @@ def parameters_from(values, header_text, cpu_seconds):
 
 def kick_from(values, vdd):
     """Held outputs, the OTA input step that the strobe leaves on the input node, and the
-    comparators' trit, of each level of the kick bench."""
+    comparators' trit, of each level of the kick bench, in the order of the held outputs."""
     def value(name):
         if name not in values:
             raise MeasureError(f"record lacks {name}")
@@ -203,10 +203,12 @@ def kick_from(values, vdd):
         if up and not down:
             raise MeasureError(f"kick level {level}: the upper comparator is high and the lower one low")
         trits.append(1 if up else 0 if down else -1)
-    if any(later <= earlier for earlier, later in zip(held, held[1:])):
-        raise MeasureError("kick held outputs do not rise level by level")
+    order = sorted(range(KICK_LEVELS), key=held.__getitem__)
+    held, steps, trits = ([column[index] for index in order] for column in (held, steps, trits))
+    if any(later - earlier < 0.02 for earlier, later in zip(held, held[1:])):
+        raise MeasureError("kick held outputs lie closer than 20 mV")
     if any(later < earlier for earlier, later in zip(trits, trits[1:])) or set(trits) != {-1, 0, 1}:
-        raise MeasureError("kick levels do not give -1, 0 and +1 in rising order")
+        raise MeasureError("kick levels do not give -1, 0 and +1 in the order of their held outputs")
     return held, steps, trits
 
 

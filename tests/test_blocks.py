@@ -72,6 +72,16 @@ def test_kick_table_known_values():
     assert result["kick_trit"] == [-1] * 4 + [0] * 3 + [1] * 4
 
 
+def test_kick_levels_in_any_order():
+    text = good_text()
+    for kind in ("held", "before", "carried", "dp", "dn"):
+        text = text.replace(f"kick_{kind}_0 ", "swap ").replace(f"kick_{kind}_9 ", f"kick_{kind}_0 ")
+        text = text.replace("swap ", f"kick_{kind}_9 ")
+    result, ordered = parameters(text), parameters()
+    for key in ("kick_held_v", "kick_input_v", "kick_trit"):
+        assert result[key] == ordered[key]
+
+
 def test_thresholds_keep_their_sides():
     result = parameters(replaced(("threshold_up 0.173975", "threshold_up 0.19"),
                                  ("threshold_down -0.173975", "threshold_down -0.16")))
@@ -129,7 +139,7 @@ def test_bad_records_fail(name):
     [("kick_carried_7 -0.000553062\n", "")],
     [("kick_carried_2 0.000997321", "kick_carried_2 0.05")],
     [("kick_before_8 -7.53326E-05", "kick_before_8 -0.2")],
-    [("kick_held_3 -0.247984", "kick_held_3 -0.6")],
+    [("kick_held_3 -0.247984", "kick_held_3 -0.39")],
     # decisions out of order, or the upper comparator high with the lower one low
     [("kick_dn_0 1.54646E-07", "kick_dn_0 1.8")],
     [("kick_dp_4 4.65715E-07", "kick_dp_4 1.8")],
