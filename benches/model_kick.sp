@@ -17,11 +17,10 @@ xrload load_source load sky130_fd_pr__res_generic_po w=0.5 l=10
 xrforce force 0 sky130_fd_pr__res_generic_po w=0.5 l=10
 xrforce_up force_up 0 sky130_fd_pr__res_generic_po w=0.5 l=10
 
-* cycles 0 to 3 warm up at zero, as the bias and the common-mode loop settle from
-* the supply ramp; cycle 4 + k holds level k, which changes 200 ns before the p2
-* that loads it. The levels alternate in sign and grow, so the largest come last:
-* at ss the first -0.70 V hold after the warm-up had not settled
-.param change = {lead + 4 * period - 200n}
+* cycles 0 to 10 warm up at zero, as the output common mode settles from the supply
+* ramp in about 9 us at ss (1.2 us time constant; the comparators decide on it);
+* cycle 11 + k holds level k, which changes 200 ns before the p2 that loads it
+.param change = {lead + 11 * period - 200n}
 vinput input_source 0 pwl(0 0 change 0 'change + edge' 0
 + 'change + period' 0 'change + period + edge' -0.10
 + 'change + 2 * period' -0.10 'change + 2 * period + edge' 0.10
@@ -51,7 +50,7 @@ set record = kick.record
 * residue transfer")
 option trtol=1 reltol=1e-4
 save v(xdut.outp) v(xdut.outn) v(xdut.amp_inp) v(xdut.amp_inn) v(xdut.p1) v(dp) v(dn) v(vdd)
-tran 0.5n 12.3u 0 5n
+tran 0.5n 18.1u 0 5n
 let output = v(xdut.outp) - v(xdut.outn)
 let input = v(xdut.amp_inp) - v(xdut.amp_inn)
 let period = 833.333e-9
@@ -59,7 +58,7 @@ let lead = 50e-9
 echo "kick_levels 11" > $record
 let level = 0
 while level < 11
-  let cycle_start = lead + (level + 4) * period
+  let cycle_start = lead + (level + 11) * period
   meas tran p1_fall when v(xdut.p1)=0.9 fall=1 td=$&cycle_start
   let decided_at = p1_fall + 30n
   let before_at = p1_fall - 8n

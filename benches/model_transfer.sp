@@ -20,9 +20,10 @@ xrforce_up force_up 0 sky130_fd_pr__res_generic_po w=0.5 l=10
 
 * the input is read where it has settled, late in the hold of cycle 1, as Ch's sample
 * follows the source and not the port's dip while the load switch is closed;
-* frames 0 and 1 warm up at zero; frames 2 to 10 take the nine levels, which
-* change 200 ns before their frame, in a p2 that does not load
-.param change = {lead + 2 * frame - 200n}
+* frames 0 to 5 warm up at zero, as the output common mode settles from the supply
+* ramp in about 9 us at ss (1.2 us time constant); frames 6 to 14 take the nine
+* levels, which change 200 ns before their frame, in a p2 that does not load
+.param change = {lead + 6 * frame - 200n}
 vinput input_source 0 pwl(0 0 change 0 'change + edge' -0.69
 + 'change + frame' -0.69 'change + frame + edge' -0.42
 + 'change + 2 * frame' -0.42 'change + 2 * frame + edge' -0.205
@@ -50,7 +51,7 @@ set num_threads=1
 * integration error
 option trtol=1 reltol=1e-4
 save v(xdut.outp) v(xdut.outn) v(vinp) v(vinn) v(xdut.p1) v(dp) v(dn)
-tran 0.5n 18.85u 0 5n
+tran 0.5n 25.52u 0 5n
 let residue = v(xdut.outp) - v(xdut.outn)
 let input = v(vinp) - v(vinn)
 let period = 833.333e-9
@@ -58,7 +59,7 @@ let lead = 50e-9
 echo "levels 9" > transfer.record
 let level = 0
 while level < 9
-  let frame_start = lead + (2 * level + 4) * period
+  let frame_start = lead + (2 * level + 12) * period
   let decided_at = frame_start + 1.5 * period + 40n
   let cycle_one = frame_start + 0.75 * period
   let next_frame = frame_start + 1.75 * period
