@@ -37,6 +37,9 @@ xload_down_p dn_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 .control
 set num_threads=1
 set record = comparators.record
+* tolerances from a convergence run: at the default trtol of 7 the thresholds read
+* 4.8 mV inside the converged ones at ff_cold
+option trtol=1 reltol=1e-4
 save v(vdd) v(dp) v(dn)
 echo "" > $record
 

@@ -386,3 +386,38 @@ ss_hot and 1.44 mV at tt, against the 1.5 mV row. Three attempts, none kept:
 Row ``model_match`` stays pending. Shown by the model bench at the five
 corners and scratch transfer benches at trtol 1, with means, and with d(1)
 forced, at tt and ff_cold.
+
+Strobe kick carried into the amplify phase
+------------------------------------------
+
+On a converged transfer bench (trtol 1, reltol 1e-4, abstol 1e-14, vntol 1e-7,
+chgtol 1e-17, 1 ns step) the model's r(1) still missed the transistors' by
++2.12 to -1.90 mV at ff_cold. The miss looked like a reference step 0.1 %
+too large and a gain 0.15 to 0.25 % too small, but probes of the Cs plates
+showed csp - csn late in p2 within 2 uV of the model's Vref at every level,
+so the step that the model applies was right. Probes of the OTA input node
+found the cause. The comparators strobe as p1e falls and kick the OTA outputs
+by about 8 mV, and the hold loop, still closed through Ch until p1 falls
+1.3 ns later, answers. The OTA input node is cut off 2.3 mV from its held
+value at -0.69 V (-2.1 mV at +0.69 V, 0.04 mV at zero), and that charge on Cg
+joins X in p2, which moves r(1) by Cg/Cf = 1.29 times the step. The step
+follows both comparators' decisions and the held value. Fix: a block bench
+(``benches/model_kick.sp``) measures the step at eleven held levels of each
+corner or sample, and the model carries F(v_hold) + K(v_hold) into the
+amplify phase instead of F(v_hold). The worst miss fell to 0.94 mV at ff_cold
+and 0.77 mV at ss. Shown by scratch transfer benches with probes at ff_cold
+and the model bench at each corner.
+
+Model benches read before the output common mode settled
+--------------------------------------------------------
+
+The transfer bench took its first level 3.4 us after the supply ramp, where
+the output common mode at ss was still 1.3 V: the switched-capacitor CMFB
+settles it with a time constant of 1.2 us, from 1.57 V at 2 us to within
+1 mV of vcm at 12 us. The OTA input then sat 0.62 mV from its DC transfer at
+-0.69 V, and the comparators of the first kick bench decided -1 and +1 at
+-0.10 and +0.10 V. The model missed by 3.16 mV at ss. Fix: both benches warm
+up for about 10 us (six frames of the transfer bench, eleven cycles of the
+kick bench) before their first level. The miss at ss fell to 0.77 mV. Shown
+by a probe of the output common mode in the kick bench at ss and the model
+bench at ss.
