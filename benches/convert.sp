@@ -1,10 +1,10 @@
 calibration with eight DC conversions during the radix search, on transistors
 .include benches/converter.spice
 
-* gear integration: with the trapezoidal rule the calibrated x moved by 2.8e-4
-* at tt between truncation tolerances of 7 and 1, as settling errors did
-* (design review, Convergence)
-.option method=gear
+* truncation tolerance 1, which overrides the configuration's xtrtol: at 7 the
+* calibrated x sat 2.8e-4 from its value at 1, and gear integration moved it by
+* 1.4e-4 from the converged run (design review, Convergence)
+.option trtol=1
 
 * calibration at +Vref/4 from the start; cal_start is first seen at edge 21, so
 * the forced frames start at edge 25 and cal_done rises at edge 287
