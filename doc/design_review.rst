@@ -626,16 +626,39 @@ the sign-off run.
        charges the Cs plates' parasitics) or a closed-loop step (which
        counts the OTA's finite gain twice).
      - serious
-     - MODEL_FIX
-     - MODEL_COVER
+     - Probes of the Cs plates showed csp - csn late in p2 within 2 uV of
+       the model's Vref, so the reference term was right. The miss is the
+       comparators' kick: they strobe as p1e falls, the hold loop answers
+       through Ch until p1 falls, and the OTA input node is cut off up to
+       2.3 mV from its held value, a charge that joins X in p2. A block
+       bench (``benches/model_kick.sp``) measures that step at eleven held
+       levels of each corner or sample, and the model carries it into the
+       amplify phase (Design failures, "Strobe kick carried into the
+       amplify phase"). The transfer and kick benches also warm up until
+       the output common mode has settled.
+     - Row ``model_match`` on the converged transfer at five corners,
+       in the sign-off run.
    * - 33
      - The calibrated x missed the chord gain of normal conversions at other
        levels while agreeing with the forced residues (3.9e-4 at ss_hot,
        2.6e-4 at ff_cold at a truncation tolerance of 1, levels moved by
        +37.1 mV).
      - serious
-     - RADIX_FIX
-     - RADIX_COVER
+     - Not fixed; the cause is named. Converged, the miss is the
+       circuit's: at ff_cold the converged run gives x = 0.497814 against
+       1/G_chord = 0.498100 (2.86e-4), and trtol 1 gives 2.63e-4. The
+       model, whose F(v) gives the chord gain of any two levels, predicts
+       with its kick term, on the block parameters of scratch model runs,
+       x - 1/G_chord of -2.56e-4 at ff_cold (transistors -2.86e-4, converged), +1.0e-4 at
+       tt (+0.7e-4 at trtol 1) and +1.25e-4 at ss_hot (+3.8e-4 at
+       trtol 1). The strobe's kick follows the comparators' decisions and
+       not the applied trit, and in the forced cycle at +Vref/4 the upper
+       comparator sits on its threshold, so the forced pair carries a kick
+       that normal conversions of the same trit do not. Four attempts at
+       the kick are recorded (finding 14).
+     - Rows ``radix_error`` and ``radix_error_mismatch``, pending with
+       their figures; the model's ``radix_against_chords`` on a corner's
+       block parameters.
    * - 34
      - Each column carried the whole sequencer with two 30 x 23 multipliers:
        8,517 cells in 181,329 um2 of core. A serial datapath in each column
@@ -701,4 +724,28 @@ README's.
        against +0.178, -0.749, +0.079, +1.956, +1.769 LSB, worst move
        0.019 LSB (sample 4). Samples 6 to 20 were not run converged.
      - 68 s, 633 s
-CONVERT_ROWS
+   * - convert
+     - radix_error, 2e-5; inl_lsb, 0.3 LSB; zero_after_overload_lsb,
+       0.1 LSB
+     - trapezoidal, trtol 1
+     - At ff_cold: x 0.497818 against 0.497814, 1/G_chord moved by
+       1.7e-5, radix_error 2.63e-4 against 2.86e-4 (a move of 2.3e-5, just
+       over its tenth, in a row that misses either way), inl_lsb 0.464
+       against 0.464 LSB, zero_after_overload_lsb 0.25 against 0.125 LSB
+       (one step of a figure read from whole codes, which cannot resolve
+       its tenth). Gear at trtol 7 moved x by 1.45e-4 at ff_cold and read
+       x 0.4986 at tt against 0.498383 at trtol 1, and the trapezoidal
+       default 0.498661 at tt. At tt:
+       x 0.498383 against 0.498398, radix_error 6.90e-5 against 6.96e-5,
+       inl_lsb 0.464 against 0.310 LSB, zero_after_overload_lsb 0.125
+       against 0 LSB.
+     - 1,519 s and 1,615 s, 8,238 s and 7,652 s at tt and ff_cold; gear
+       1,272 s at tt (runs of the deck before the calibrator's longer
+       wait, 180 us against 260 us)
+   * - calibrate
+     - radix_error, 2e-5
+     - trapezoidal, trtol 1, as convert
+     - The same converter, clock and forcing as convert; no converged run
+       of its own was made, for CPU time.
+     - (sign-off run)
+MODEL_ROWS

@@ -447,3 +447,29 @@ up for about 10 us (six frames of the transfer bench, eleven cycles of the
 kick bench) before their first level. The miss at ss fell to 0.77 mV. Shown
 by a probe of the output common mode in the kick bench at ss and the model
 bench at ss.
+
+Settling read the integrator
+----------------------------
+
+The settle bench read 0.022 to 0.135 mV (ff_cold) at ngspice's default
+trapezoidal rule and truncation tolerance of 7, where a converged run (trtol
+1, reltol 1e-4, abstol 1e-14, vntol 1e-7, chgtol 1e-17, 2.5 ns step) reads
+0.0006 to 0.0020 mV: the residue_settling figure was mostly integration
+error at the switching events. trtol 1 still read 0.098 mV at ff_cold. Gear
+integration at trtol 7 reads the converged figures within 0.1 uV at every
+corner, for 1.5 times the CPU, and the bench now uses it. Shown by scratch
+settle runs at the five corners, 2026-12-21 (design review, Convergence).
+
+Gear integration moved the calibrated radix
+-------------------------------------------
+
+After the settle result, convert and calibrate were first set to gear
+integration as well, and a fresh-clone CI run was started with them. The
+converged convert run at ff_cold then finished: gear had put the calibrated
+x 1.45e-4 from it (0.497959 against 0.497814) while trtol 1 came within
+4e-6, and at tt gear read 0.4986 against 0.498398. The chord gain of normal
+conversions agreed within 1e-4 in all three, so the forced conversions carry
+an error of gear's own, which damps the strobe's kick and the force latch's
+switching differently. Both decks now run the trapezoidal rule at trtol 1,
+and the CI run was stopped and started again. Shown by scratch convert runs
+at tt and ff_cold at the three settings, 2026-12-21.
