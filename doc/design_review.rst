@@ -748,4 +748,31 @@ README's.
      - The same converter, clock and forcing as convert; no converged run
        of its own was made, for CPU time.
      - (sign-off run)
-MODEL_ROWS
+   * - model transfer
+     - match_error_mv (the transistors' r(1)), 0.15 mV
+     - trapezoidal, trtol 1, reltol 1e-4, 5 ns step
+     - Worst move of r(1) 0.010 mV (tt and ff_cold); ss 0.006, ss_hot
+       0.006, ff 0.005 mV. At trtol 7 it moved by 2.92 mV (tt, the deck
+       before its longer warm-up) and 1.93 mV (ff_cold). The converged
+       runs at 1 ns and 0.5 ns agree within 1 uV (ff_cold).
+     - about 360 to 420 s, 719 to 959 s
+   * - model kick
+     - the kick step K, through r(1), 0.15 mV
+     - trapezoidal, trtol 1, reltol 1e-4
+     - trtol 1 alone moved K by at most 0.067 mV (tt; ss 0.023, ss_hot
+       0.032, ff 0.014, ff_cold 0.034 mV); the deck also sets reltol
+       1e-4. At trtol 7, 0.98 mV at ff_cold.
+     - 94 to 137 s at trtol 1, 615 to 1,016 s
+   * - model comparators
+     - the thresholds of the model
+     - trapezoidal, trtol 1, reltol 1e-4
+     - The same thresholds as the converged run at every corner; the
+       default read them 4.8 mV inside at ff_cold and 5.5 mV at ff.
+     - 3.3 to 5.6 s, 10 to 13 s
+   * - model blocks
+     - F(v), quasi-static
+     - gear, default tolerances
+     - F moved by 1.05 uV at most (ss_hot), under 4 uV in r(1). The
+       converged run at ff stopped after its transient part: its
+       ``.noise`` stalls, and noise is no transient figure.
+     - about 10 s, 38 to 153 s
