@@ -637,7 +637,10 @@ the sign-off run.
        amplify phase"). The transfer and kick benches also warm up until
        the output common mode has settled.
      - Row ``model_match`` on the converged transfer at five corners,
-       in the sign-off run.
+       in the sign-off run. Scratch transfers at nine levels the bench
+       does not use (-0.62 to +0.66 V): worst 1.12 mV at ff, 0.80 mV at
+       ss, where one more level (-0.1786 V held) decided d(1) = 0 on
+       transistors and -1 in the model (finding 37).
    * - 33
      - The calibrated x missed the chord gain of normal conversions at other
        levels while agreeing with the forced residues (3.9e-4 at ss_hot,
@@ -688,6 +691,20 @@ the sign-off run.
      - The target prints the bench's results whatever its rows, then
        exits with the bench's status; ``make calibrate`` likewise.
      - ``make tb`` in a fresh clone.
+
+   * - 37
+     - Near +/-Vref/4 the comparators inside the converter decide as if
+       their thresholds sat at least 2.6 mV further out than the model's
+       comparator bench gives at ss (at least 0.15 mV at ff), so a level
+       held within about 3 mV of a threshold gives the transistors and
+       the model different trits. A first comparator's decision kicking
+       the outputs before the second resolves would explain it; no run
+       has confirmed that.
+     - minor
+     - None in the circuit: the 1.5-bit redundancy absorbs it. Levels that
+       compare the model with the transistors stay at least 5 mV from the
+       thresholds.
+     - A scratch transfer at ss with a level at -0.1786 V.
 
 Convergence
 -----------

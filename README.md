@@ -96,14 +96,19 @@ Rows of the project's own, from the design reviews, in the same run:
 
 The convert bench converts its eight levels, an overload and zero while the
 radix is searched, rebuilds their codes from the trits with the calibrated x,
-and checks the sequencer's own codes on two more levels after `cal_done`
-(with any difference it prints no line fit). It
-prints the calibrated radix, the codes rebuilt with x = 0.5, and `normal_g`,
-the loop gain of normal conversions from held residues. The calibrated x lies
-up to 4.6e-4 from 1/normal_g at the simulator's truncation tolerance of 7,
-where the residues carry 0.1 to 1 mV of integration error; at a tolerance of
-1 it lies 6.9e-5 from it at tt, for twice the CPU time (`signoff/pending`,
-and the design review's finding 22).
+and checks the sequencer's own codes on two more levels after `cal_done`; it
+prints no line fit when those codes differ from the rebuilt ones or when the
+calibrator's radix differs from its bit-true twin's over the same forced
+trits. It prints the calibrated radix, the codes rebuilt with x = 0.5, and
+`normal_g`, the loop gain of normal conversions from held residues. convert
+and calibrate run at a truncation tolerance of 1, settle with gear
+integration, and the model's transfer, comparator and kick decks at their own
+settings, each chosen by a convergence run (design review, Convergence). On
+converged transistors the calibrated x still misses 1/normal_g by up to
+RADIX_WORST, because the comparators' strobe kicks the OTA input node by an
+amount that follows their decisions and not the forced trit; the model,
+which now carries that kick, predicts the miss (design review, finding 33,
+and `signoff/pending`).
 
 ## Benches
 
