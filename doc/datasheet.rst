@@ -369,20 +369,19 @@ clock generator are schematics with junction areas and estimated wire loads.
      - Bench
    * - SNDR after calibration, 20 kHz at -0.5 dBFS
      - at least 57 dB (stretch 59 dB)
-     - 59.17 dB (SFDR 83 dB, ENOB 9.54)
+     - 59.07 dB (SFDR 81.8 dB, ENOB 9.52)
      - ff
      - model, extracted-core parameters
      - model
    * - Model against the transistors' r(1)
      - at most 1.5 mV
-     - 4.05 mV, unmet
-     - ff_cold
+     - 1.05 mV
+     - ff
      - model and extracted core
      - model
    * - DNL after calibration
      - at most 0.5 LSB
-     - 0.20 LSB
-     - sample 24 of 40
+     - FIG_DNL
      - model
      - model_mismatch
    * - Missing codes
@@ -393,20 +392,20 @@ clock generator are schematics with junction areas and estimated wire loads.
      - model_mismatch
    * - Eight DC conversions from the best-fit line, tt
      - at most 3 LSB
-     - 0.31 LSB
+     - 0.46 LSB
      - tt
      - transistors
      - convert
    * - The same, every corner
      - at most 3 LSB
-     - 0.68 LSB
-     - ff
+     - 0.58 LSB
+     - ss
      - transistors
      - convert
    * - Residue settling, 330 ns
      - at most 0.5 mV
-     - 0.135 mV
-     - ff_cold
+     - 0.0020 mV
+     - ss_hot
      - transistors
      - settle
    * - Phase margin, amplify / hold / common mode
@@ -433,34 +432,33 @@ clock generator are schematics with junction areas and estimated wire loads.
      - tt
      - transistors
      - convert
-   * - Sequencer against the model's vectors
+   * - Four columns and the calibrator against the model's vectors
      - no failed check
-     - 0 of 4371
+     - FIG_LOGIC_BENCH
      - logic
      - Icarus
      - logic_bench
    * - Outputs unknown after reset
      - none
-     - 0 of 2312 checks
+     - FIG_LOGIC_RESET
      - logic
      - Icarus
      - logic_reset
    * - Stock flow: route violations, setup and hold slack at the slow and
        fast Liberty corners with 5 % derate
      - none, at least 0 ns
-     - 0 violations; setup 326.7 / 330.8 ns, hold 0.384 / 0.128 ns
-       (slow / fast)
+     - FIG_FLOW
      - slow, fast
      - sky130hd, routed
      - logic_flow
 
 Input-referred noise, estimated from ``.noise`` and kT/C as the model section
 describes, is 0.22 to 0.31 mV rms over the corners (0.305 mV at ff, 0.26 mV at
-tt). The calibrated loop gain is 2.0034 to 2.0047 over the corners in the
-model; the capacitor couplings of the drawn core put Cs/Cf at 1.006 and the
-hold loses 0.78 % of the input to the output's coupling, so full scale
-(+/-0.70 V) converts to codes 3 to 12 and 1013 to 1022 over the 40 mismatch
-samples at tt (a span of about 1010 codes, a gain error of about 1.3 %, which
+tt). The loop gain of normal conversions is 2.0047 to 2.0079 over the corners
+on transistors (convert's ``normal_g``); the capacitor couplings of the drawn
+core put Cs/Cf at 1.006 and the hold loses 0.78 % of the input to the
+output's coupling, so full scale (+/-0.70 V) converts to FIG_CODES over the
+40 mismatch samples at tt in the model (a gain error of about 1.3 %, which
 the offset shifts). The
 project's own rows (radix error, switch time constants, non-overlap,
 comparator thresholds and decision time) are in the README.

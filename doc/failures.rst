@@ -473,3 +473,17 @@ an error of gear's own, which damps the strobe's kick and the force latch's
 switching differently. Both decks now run the trapezoidal rule at trtol 1,
 and the CI run was stopped and started again. Shown by scratch convert runs
 at tt and ff_cold at the three settings, 2026-12-21.
+
+Kick bench refused mismatch samples
+-----------------------------------
+
+In the fresh-clone CI run, samples 6, 9 and 29 of model_mismatch gave no
+figures: the kick bench's check that the hold had settled held the OTA input
+before the strobe within 1 mV of zero, and those samples' own offset put it at
+-1.05, -1.07 and +1.13 mV. The kit draws mismatch anew in each deck, so the
+kick deck's offset is not the transfer deck's either. The check now takes the
+shape of the OTA's DC transfer from the input at each level and holds the
+rest to one level, the kick deck's own offset (at most 5 mV), within 0.5 mV;
+over the 45 runs of that CI run the levels agreed within 45 uV. The three
+records then give a DNL of 0.19, 0.12 and 0.25 LSB with no missing code.
+Shown by the fresh-clone CI run of 2026-12-21 and its records read again.

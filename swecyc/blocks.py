@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -164,7 +166,7 @@ def parameters_from(values, header_text, cpu_seconds):
             raise MeasureError(f"the {side} comparator's bisection did not close in its window")
     threshold_up = _within("upper threshold", value("threshold_up"), 0, 0.70)
     threshold_down = _within("lower threshold", value("threshold_down"), -0.70, 0)
-    kick_held, kick_input, kick_trit = kick_from(values, vdd)
+    kick_held, kick_input, kick_trit = kick_from(values, vdd, inputs)
 
     parameters = {"corner": corner, "temperature_c": temperature, "vdd_v": vdd, "vref_v": vref}
     parameters.update(capacitors)
@@ -179,9 +181,11 @@ def parameters_from(values, header_text, cpu_seconds):
     return {key: parameters[key] for key in KEYS}
 
 
-def kick_from(values, vdd):
+def kick_from(values, vdd, transfer_inputs):
     """Held outputs, the OTA input step that the strobe leaves on the input node, and the
-    comparators' trit, of each level of the kick bench, in the order of the held outputs."""
+    comparators' trit, of each level of the kick bench, in the order of the held outputs.
+
+    transfer_inputs is the OTA's DC input at each of OUTPUTS, offset included."""
     def value(name):
         if name not in values:
             raise MeasureError(f"record lacks {name}")
@@ -192,17 +196,25 @@ def kick_from(values, vdd):
     if value("kick_levels") != KICK_LEVELS:
         raise MeasureError(f"kick record has {value('kick_levels'):g} levels, not {KICK_LEVELS}")
     _within("kick bench vdd", value("kick_vdd"), vdd - 1e-3, vdd + 1e-3)
-    held, steps, trits = [], [], []
+    held, before, steps, trits = [], [], [], []
     for level in range(KICK_LEVELS):
         held.append(_within(f"kick held output {level}", value(f"kick_held_{level}"), -0.8, 0.8))
-        # the hold loop has settled before the strobe: the input sits at a fraction of a mV
-        _within(f"kick input before the strobe {level}", value(f"kick_before_{level}"), -1e-3, 1e-3)
+        before.append(value(f"kick_before_{level}"))
         steps.append(_within(f"kick input step {level}",
                              value(f"kick_carried_{level}") - value(f"kick_before_{level}"), -0.02, 0.02))
         up, down = (value(f"kick_{side}_{level}") > vdd / 2 for side in ("dp", "dn"))
         if up and not down:
             raise MeasureError(f"kick level {level}: the upper comparator is high and the lower one low")
         trits.append(1 if up else 0 if down else -1)
+    # the hold loop has settled before the strobe: less the shape of the OTA's DC transfer,
+    # the input sits at one level, the offset of this bench's own mismatch draw (the
+    # kit draws another one in each deck, so it is not the transfer bench's offset)
+    shape = np.interp(held, OUTPUTS, transfer_inputs) - transfer_inputs[len(OUTPUTS) // 2]
+    offsets = np.asarray(before) - shape
+    _within("kick bench's input offset", float(offsets.mean()), -5e-3, 5e-3)
+    for level, offset in enumerate(offsets):
+        _within(f"kick input before the strobe {level}, against the others", float(offset - offsets.mean()),
+                -5e-4, 5e-4)
     order = sorted(range(KICK_LEVELS), key=held.__getitem__)
     held, steps, trits = ([column[index] for index in order] for column in (held, steps, trits))
     if any(later - earlier < 0.02 for earlier, later in zip(held, held[1:])):

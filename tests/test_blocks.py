@@ -228,3 +228,29 @@ def test_measure_needs_header_and_netlist(tmp_path, monkeypatch):
         blocks.measure(tmp_path)
     with pytest.raises(MeasureError):
         blocks.measure(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+
+
+def shifted_offset(text, shift, names):
+    """The record with every named value moved by shift, as a mismatch sample's OTA offset moves them."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and any(words[0].startswith(name) for name in names):
+            line = f"{words[0]} {float(words[1]) + shift!r}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_kick_bench_offset_of_its_own_draw_passes():
+    # the kick deck draws its own mismatch: an offset of 1.1 mV, either sign, moves every level alike
+    for shift in (1.1e-3, -1.1e-3):
+        moved = shifted_offset(good_text(), shift, ("kick_before_", "kick_carried_"))
+        assert parameters(moved)["kick_input_v"] == pytest.approx(parameters()["kick_input_v"], abs=1e-12)
+
+
+def test_kick_level_off_the_others_fails():
+    # one level 0.7 mV off the others: its hold had not settled before the strobe
+    with pytest.raises(MeasureError, match="before the strobe 4, against the others"):
+        parameters(replaced(("kick_before_4 1.85444E-05", "kick_before_4 0.00071854")))
+    with pytest.raises(MeasureError, match="input offset"):
+        parameters(shifted_offset(good_text(), 6e-3, ("kick_before_", "kick_carried_")))
