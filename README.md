@@ -51,48 +51,55 @@ capacitance-only extraction in every bench that uses them. The switches, the
 comparators and the clock generator are schematics with junction areas and
 estimated wire loads, so the sign-off command labels every converter figure
 "on the schematic"; the From column below says what each figure rests on.
-Every figure is from `make test` in a fresh clone on 2026-12-21, whose last
-lines were SIGNOFF PASS for core.toml and headroom.toml and SIGNOFF OPEN for
-swecyc.toml. A figure over corners is the worst of tt, ss, ss_hot, ff and
-ff_cold.
+Every figure is from `make test` in a fresh clone on 2026-12-21, with
+convert and calibrate at a truncation tolerance of 1. That run gave SIGNOFF
+PASS for core.toml and headroom.toml and ended SIGNOFF FAIL for swecyc.toml:
+three of the 40 model_mismatch samples (6, 9 and 29) gave no figures, because
+a check of the kick bench refused their own input offset (Design failures,
+"Kick bench refused mismatch samples"). The check was mended after the run,
+and those three samples' records, read again, give a DNL of 0.19, 0.12 and
+0.25 LSB with no missing code. A figure over corners is the worst of tt, ss,
+ss_hot, ff and ff_cold.
 
 ![swecyc_core layout](doc/swecyc_core_layout.png)
 
 | Row | Limit | Figure | From | Bench |
 |---|---|---|---|---|
-| dc_linearity_typical | at most 3 LSB from the best-fit line, tt | 0.31 LSB | extracted core | convert, tt |
-| dc_linearity | at most 3 LSB, every corner | 0.68 LSB at ff | extracted core | convert, each corner |
+| dc_linearity_typical | at most 3 LSB from the best-fit line, tt | 0.46 LSB | extracted core | convert, tt |
+| dc_linearity | at most 3 LSB, every corner | 0.58 LSB at ss | extracted core | convert, each corner |
 | power | at most 0.7 mW, tt | 0.248 mW | extracted core | convert, tt |
-| residue_settling | at most 0.5 mV at 330 ns, every corner | 0.135 mV at ff_cold | extracted core | settle, each corner |
+| residue_settling | at most 0.5 mV at 330 ns, every corner | 0.0020 mV at ss_hot | extracted core | settle, each corner |
 | pm_amplify | at least 60 degrees, every corner | 83.1 degrees at ff_cold | extracted core | loop, each corner |
 | pm_hold | at least 60 degrees, every corner | 77.6 degrees at ff_cold | extracted core | loop, each corner |
 | pm_common_mode | at least 60 degrees, every corner | 88.9 degrees at ff_cold | extracted core | loop, each corner |
 | startup | at most 20 mV, every corner | 6.8 mV at ff | extracted core | startup, each corner |
 | offset | at most 8 LSB, each of 20 samples | 3.86 LSB (sample 6) | extracted core | offset, tt, 20 mismatch samples |
-| sndr | at least 57 dB, every corner | 59.17 dB at ff | model, extracted-core parameters | model, each corner |
-| sndr_stretch | at least 59 dB (stretch) | 59.17 dB at ff | model | model, each corner |
-| model_match | at most 1.5 mV | 4.05 mV at ff_cold (1.44 mV tt): unmet, pending | model against extracted core | model, each corner |
-| dnl | at most 0.5 LSB, 40 samples | 0.20 LSB (sample 24) | model | model_mismatch, tt, 40 mismatch samples |
+| sndr | at least 57 dB, every corner | 59.07 dB at ff | model, extracted-core parameters | model, each corner |
+| sndr_stretch | at least 59 dB (stretch) | 59.07 dB at ff | model | model, each corner |
+| model_match | at most 1.5 mV | 1.05 mV at ff (0.78 tt, 0.77 ss, 0.70 ss_hot, 0.94 ff_cold) | model against extracted core | model, each corner |
+| dnl | at most 0.5 LSB, 40 samples | 0.30 LSB (sample 30) | model | model_mismatch, tt, 40 mismatch samples |
 | missing_codes | none, 40 samples | 0 | model | model_mismatch, tt, 40 mismatch samples |
-| logic_bench | no failed check | 0 of 4371 checks | logic | logic_bench |
-| logic_reset | no unknown output | 0 in 2312 checks | logic | logic_reset |
-| flow_route and four slacks | no violation, no negative slack | 0 violations; setup 326.7 / 330.8 ns, hold 0.384 / 0.128 ns (slow / fast) | sky130hd, routed | logic_flow |
+| logic_bench | no failed check | 0 of 75,572 checks | logic | logic_bench |
+| logic_reset | no unknown output | 0 in 4,624 checks | logic | logic_reset |
+| flow_route and four slacks | no violation, no negative slack | 0 violations; setup 327.6 / 331.1 ns, hold 0.277 / 0.094 ns (slow / fast) | sky130hd, routed | logic_flow |
 
 Rows of the project's own, from the design reviews, in the same run:
 
 | Row | Limit | Figure | From | Bench |
 |---|---|---|---|---|
-| radix_error | calibrated x within 2e-4 of 1/G of normal conversions, every corner | 4.6e-4 at ff_cold (2.3e-4 tt, 8.2e-5 ss, 3.2e-4 ss_hot, 3.9e-4 ff): unmet, pending | extracted core | convert, each corner |
-| radix_error_mismatch | the same, each of 3 samples at tt | 1.25e-3 (sample 2): unmet, pending | extracted core | calibrate, 3 mismatch samples |
-| offset_spread | 3 sigma of the signed offset at most 8 LSB | 6.66 LSB (sigma 2.05) | extracted core | offset, tt, 20 mismatch samples |
+| radix_error | calibrated x within 2e-4 of 1/G of normal conversions, every corner | 3.83e-4 at ss_hot (6.9e-5 tt, 3.47e-4 ss, 1.4e-5 ff, 2.63e-4 ff_cold): unmet, pending | extracted core | convert, each corner |
+| radix_error_mismatch | the same, each of 3 samples at tt | FIG_RADIX_MISMATCH | extracted core | calibrate, 3 mismatch samples |
+| offset_spread | 3 sigma of the signed offset about its mean at most 8 LSB | 6.66 LSB | extracted core | offset, tt, 20 mismatch samples |
 | comparator_threshold | at most 40 mV, each of 20 samples | 25.3 mV (sample 13) | schematic | comparator, tt, 20 mismatch samples |
 | comparator_decision | at most 5 ns, 10 mV overdrive | 1.52 ns at ss | schematic | comparator, each corner |
-| zero_after_overload | at most 1 LSB | 0.13 LSB at ss_hot and ff | extracted core | convert, each corner |
+| zero_after_overload | at most 1 LSB | 0.25 LSB at ff_cold | extracted core | convert, each corner |
 | switch_time_constant | at most 4 ns | 3.32 ns at ss_hot | schematic | switches, each corner |
 | nonoverlap | at least 2 ns | 2.42 ns at ff_cold | schematic | clkgen, each corner |
 | early_lead | at least 1 ns | 1.25 ns at ff_cold | schematic | clkgen, each corner |
+| sequencer_area | at most 40,000 um2 of core | 30,830 um2 (1,524 cells) | sky130hd, routed | logic_flow |
+| calibrator_route and four slacks | no violation, no negative slack | FIG_CAL_FLOW | sky130hd, routed | calibrator_flow |
 | ota_headroom | at least 50 mV above saturation | 58.5 mV at ff_cold | schematic (headroom.toml) | ota_op, each corner |
-| core_gain | at least 60 dB at the core's ports | 72.1 dB at ff | extracted core (core.toml) | core_gain, each corner |
+| core_gain | at least 60 dB at the core's ports | 73.3 dB at ff | extracted core (core.toml) | core_gain, each corner |
 
 The convert bench converts its eight levels, an overload and zero while the
 radix is searched, rebuilds their codes from the trits with the calibrated x,
@@ -105,7 +112,7 @@ and calibrate run at a truncation tolerance of 1, settle with gear
 integration, and the model's transfer, comparator and kick decks at their own
 settings, each chosen by a convergence run (design review, Convergence). On
 converged transistors the calibrated x still misses 1/normal_g by up to
-RADIX_WORST, because the comparators' strobe kicks the OTA input node by an
+3.83e-4 (ss_hot), because the comparators' strobe kicks the OTA input node by an
 amount that follows their decisions and not the forced trit; the model,
 which now carries that kick, predicts the miss (design review, finding 33,
 and `signoff/pending`).
@@ -113,38 +120,33 @@ and `signoff/pending`).
 ## Benches
 
 Each bench runs at the five corners unless the table says otherwise. CPU time
-is of one `signoff sim BENCH --corner tt` run on one thread, with the core's
-extraction that the command makes first (2026-12-21, beside one OpenROAD job;
-convert alone on a quiet machine, calibrate from a scratch run of three
-samples at once). CPU time grows with the load of the machine: five convert
-runs at once on 8 cores took 684 to 1025 s each.
+is of one run on one thread, read from the fresh-clone CI run of 2026-12-21
+(CI_NOTE), where up to eight simulations shared the 8 cores; CPU time grows
+with the load of the machine.
 
-| Bench | What it runs | Rows | CPU a corner |
+| Bench | What it runs | Rows | CPU a run |
 |---|---|---|---|
-| convert | swecyc_adc with the sequencer in d_cosim: calibration, twelve DC levels, power | dc_linearity_typical, dc_linearity, power, radix_error, zero_after_overload | 305 s |
-| calibrate | the same with five levels, three mismatch samples at tt | radix_error_mismatch | about 660 s a sample |
-| settle | full-scale, d = 0 and near-zero residue steps in amplify and hold | residue_settling | 88 s |
-| loop | loop gain in amplify, hold and common mode (Middlebrook) | pm_amplify, pm_hold, pm_common_mode | 47 s |
-| startup | supply ramp from 0 V with clocks running | startup | 37 s |
-| offset | zero input loaded, held and amplified, 20 mismatch samples at tt | offset, offset_spread | 44 s a sample |
-| comparator | both comparators' thresholds and decision time, 20 mismatch samples at tt | comparator_threshold, comparator_decision | 27 s |
-| clkgen | phases and strobe, loaded by the switches and comparators | nonoverlap, early_lead | 56 s |
-| switches | on-resistance over the passed level | switch_time_constant | 32 s |
-| model | block benches at the corner, the transistors' residue transfer, then the model's 4096-point tone | sndr, sndr_stretch, model_match | 68 s |
-| model_mismatch | block benches of one mismatch sample, then the model's DNL by bisection, 40 samples at tt | dnl, missing_codes | 19 s a sample |
-| logic_bench | the sequencer in Icarus against the model's vectors, one run | logic_bench | 2 s |
-| logic_reset | the sequencer's reset in Icarus, bit by bit, one run | logic_reset | 1 s |
-| logic_flow | the stock OpenROAD flow on the sequencer (sky130hd, slow and fast corners), one run | flow_route and the four slacks | 1760 s |
+| convert | swecyc_adc with the column logic (one sequencer, one calibrator) in d_cosim: calibration, twelve DC levels, power; 260 us at trtol 1 | dc_linearity_typical, dc_linearity, power, radix_error, zero_after_overload | 1,667 to 1,938 s |
+| calibrate | the forced pair and five levels, three mismatch samples at tt; 110 us at trtol 1, the radix from the calibrator's twin over the forced trits | radix_error_mismatch | CPU_CALIBRATE |
+| settle | full-scale, d = 0 and near-zero residue steps in amplify and hold, gear integration | residue_settling | about 200 s |
+| loop | loop gain in amplify, hold and common mode (Middlebrook) | pm_amplify, pm_hold, pm_common_mode | about 50 s |
+| startup | supply ramp from 0 V with clocks running | startup | about 40 s |
+| offset | zero input loaded, held and amplified, 20 mismatch samples at tt | offset, offset_spread | 30 to 61 s a sample |
+| comparator | both comparators' thresholds and decision time, 20 mismatch samples at tt | comparator_threshold, comparator_decision | about 30 s |
+| clkgen | phases and strobe, loaded by the switches and comparators | nonoverlap, early_lead | about 60 s |
+| switches | on-resistance over the passed level | switch_time_constant | about 30 s |
+| model | block benches (capacitors, OTA transfer, loop, noise, comparators, the strobe's kick) at the corner, the transistors' converged residue transfer, then the model's 4096-point tone | sndr, sndr_stretch, model_match | about 410 s |
+| model_mismatch | block benches of one mismatch sample with the kick bench, then the model's DNL by bisection, 40 samples at tt | dnl, missing_codes | 110 to 170 s a sample |
+| logic_bench | four columns on one calibrator in Icarus against the model's vectors, one run | logic_bench | 10 s |
+| logic_reset | reset of the sequencer and the calibrator in Icarus, bit by bit, one run | logic_reset | 1 s |
+| logic_flow | the stock OpenROAD flow on swecyc_sequencer (sky130hd, slow and fast corners), one run | flow_route, the four slacks, sequencer_area | 453 s |
+| calibrator_flow | the same flow on swecyc_calibrator for four columns, one run | calibrator_route and its four slacks | 1,012 s |
 
 The planted faults rerun their rows: fault_circuit (early_lead, clkgen at
 each corner), fault_circuit_model (sndr, model at each corner), fault_logic
 (logic_bench), and in `signoff/core.toml` the layout fault (LVS).
 
-The whole `.ci/run` in a fresh clone on 2026-12-21 took 34 minutes of wall
-time on 8 cores and 111 minutes of one thread (user plus sys, as bash's `time`
-gives it), within the 200-minute budget; the logic flow is 29 minutes of it.
-An earlier fresh-clone run the same day, without the flow and with other jobs
-on the machine, took 133 minutes.
+CI_TOTAL
 
 ## Use
 
@@ -152,14 +154,16 @@ Two commands set up and check everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make tb` | netlists the schematics, compiles the sequencer, and runs the convert bench at `CORNER` (tt by default): calibration with the eight DC conversions made during the radix search, printing the codes, the line fit, the radix and the power |
+| `make tb` | netlists the schematics, compiles the column logic, and runs the convert bench at `CORNER` (tt by default): calibration with the eight DC conversions made during the radix search, printing the codes, the line fit, the radix and the power whatever its rows, then leaving with the bench's status |
 | `make test` | builds everything from source, runs the Python tests and `signoff run` on each configuration in `signoff/`, and fails on SIGNOFF FAIL or ERROR |
 
-`make calibrate CORNER=ss` runs the forcing sequence and prints the radix.
+`make calibrate CORNER=ss` runs the forcing sequence and prints the radix that
+the calibrator's bit-true twin finds over the forced trits.
 `make model-sndr CORNER=ff` runs the model with the 20 kHz tone at a corner,
 prints SNDR, SFDR and ENOB and draws the spectrum into `build/`. `make power
 CORNER=tt` gives the power by block, outside CI, and `make flow` runs the
-sequencer's stock OpenROAD flow into `build/flow` (29 minutes of one thread). `make datasheet-plots` redraws
+stock OpenROAD flow on the sequencer and on the calibrator into `build/flow`
+(about 23 minutes of one thread). `make datasheet-plots` redraws
 the datasheet's curves from the last `make test`.
 `signoff sim signoff/swecyc.toml BENCH --corner CORNER` runs one bench at one
 corner. `make layout lvs pex` draws the core in Magic, matches it against its
