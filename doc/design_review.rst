@@ -764,7 +764,7 @@ README's.
      - trapezoidal, trtol 1, as convert
      - The same converter, clock and forcing as convert; no converged run
        of its own was made, for CPU time.
-     - (sign-off run)
+     - about 750 s a sample in the fresh-clone run (110 us)
    * - model transfer
      - match_error_mv (the transistors' r(1)), 0.15 mV
      - trapezoidal, trtol 1, reltol 1e-4, 5 ns step

@@ -88,7 +88,7 @@ Rows of the project's own, from the design reviews, in the same run:
 | Row | Limit | Figure | From | Bench |
 |---|---|---|---|---|
 | radix_error | calibrated x within 2e-4 of 1/G of normal conversions, every corner | 3.83e-4 at ss_hot (6.9e-5 tt, 3.47e-4 ss, 1.4e-5 ff, 2.63e-4 ff_cold): unmet, pending | extracted core | convert, each corner |
-| radix_error_mismatch | the same, each of 3 samples at tt | FIG_RADIX_MISMATCH | extracted core | calibrate, 3 mismatch samples |
+| radix_error_mismatch | the same, each of 3 samples at tt | 2.79e-4 (sample 1; 8.4e-5 and 1.10e-4 in samples 2 and 3): unmet, pending | extracted core | calibrate, 3 mismatch samples |
 | offset_spread | 3 sigma of the signed offset about its mean at most 8 LSB | 6.66 LSB | extracted core | offset, tt, 20 mismatch samples |
 | comparator_threshold | at most 40 mV, each of 20 samples | 25.3 mV (sample 13) | schematic | comparator, tt, 20 mismatch samples |
 | comparator_decision | at most 5 ns, 10 mV overdrive | 1.52 ns at ss | schematic | comparator, each corner |
@@ -97,7 +97,7 @@ Rows of the project's own, from the design reviews, in the same run:
 | nonoverlap | at least 2 ns | 2.42 ns at ff_cold | schematic | clkgen, each corner |
 | early_lead | at least 1 ns | 1.25 ns at ff_cold | schematic | clkgen, each corner |
 | sequencer_area | at most 40,000 um2 of core | 30,830 um2 (1,524 cells) | sky130hd, routed | logic_flow |
-| calibrator_route and four slacks | no violation, no negative slack | FIG_CAL_FLOW | sky130hd, routed | calibrator_flow |
+| calibrator_route and four slacks | no violation, no negative slack | 0 violations; setup 328.8 / 331.9 ns, hold 0.443 / 0.142 ns (slow / fast); 85,414 um2 of core, 5,406 cells for four columns | sky130hd, routed | calibrator_flow |
 | ota_headroom | at least 50 mV above saturation | 58.5 mV at ff_cold | schematic (headroom.toml) | ota_op, each corner |
 | core_gain | at least 60 dB at the core's ports | 73.3 dB at ff | extracted core (core.toml) | core_gain, each corner |
 
@@ -121,13 +121,13 @@ and `signoff/pending`).
 
 Each bench runs at the five corners unless the table says otherwise. CPU time
 is of one run on one thread, read from the fresh-clone CI run of 2026-12-21
-(CI_NOTE), where up to eight simulations shared the 8 cores; CPU time grows
+(the scratch runs of the design review's Convergence for settle and the model decks), where up to eight simulations shared the 8 cores; CPU time grows
 with the load of the machine.
 
 | Bench | What it runs | Rows | CPU a run |
 |---|---|---|---|
 | convert | swecyc_adc with the column logic (one sequencer, one calibrator) in d_cosim: calibration, twelve DC levels, power; 260 us at trtol 1 | dc_linearity_typical, dc_linearity, power, radix_error, zero_after_overload | 1,667 to 1,938 s |
-| calibrate | the forced pair and five levels, three mismatch samples at tt; 110 us at trtol 1, the radix from the calibrator's twin over the forced trits | radix_error_mismatch | CPU_CALIBRATE |
+| calibrate | the forced pair and five levels, three mismatch samples at tt; 110 us at trtol 1, the radix from the calibrator's twin over the forced trits | radix_error_mismatch | about 750 s a sample |
 | settle | full-scale, d = 0 and near-zero residue steps in amplify and hold, gear integration | residue_settling | about 200 s |
 | loop | loop gain in amplify, hold and common mode (Middlebrook) | pm_amplify, pm_hold, pm_common_mode | about 50 s |
 | startup | supply ramp from 0 V with clocks running | startup | about 40 s |
@@ -140,13 +140,20 @@ with the load of the machine.
 | logic_bench | four columns on one calibrator in Icarus against the model's vectors, one run | logic_bench | 10 s |
 | logic_reset | reset of the sequencer and the calibrator in Icarus, bit by bit, one run | logic_reset | 1 s |
 | logic_flow | the stock OpenROAD flow on swecyc_sequencer (sky130hd, slow and fast corners), one run | flow_route, the four slacks, sequencer_area | 453 s |
-| calibrator_flow | the same flow on swecyc_calibrator for four columns, one run | calibrator_route and its four slacks | 1,012 s |
+| calibrator_flow | the same flow on swecyc_calibrator for four columns, one run | calibrator_route and its four slacks | 1,096 s |
 
 The planted faults rerun their rows: fault_circuit (early_lead, clkgen at
 each corner), fault_circuit_model (sndr, model at each corner), fault_logic
 (logic_bench), and in `signoff/core.toml` the layout fault (LVS).
 
-CI_TOTAL
+The whole `.ci/run` in a fresh clone on 2026-12-21 had taken 95 minutes of
+wall time on 8 cores and about 540 minutes of one thread (user plus sys of its
+process tree, read from /proc while its last planted faults still ran) when
+this was written, against the 200-minute budget, which it misses; it stands in
+`signoff/pending` as `ci_cpu_time`. Convert alone took 153 minutes of it (five
+corners of 260 us at trtol 1, 1,667 to 1,938 s each with eight runs at once),
+and model_mismatch, whose kick bench runs in each of its 40 samples, most of
+the rest.
 
 ## Use
 
