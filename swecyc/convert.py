@@ -49,6 +49,12 @@ def need(record, *names):
     return [record[name] for name in names]
 
 
+def edge_trits(signals, later, count):
+    """d(1..count), d(k) read from dp and dn just after the clock edge later[k]."""
+    return [measure.trit(vcd.level(signals["dp_d"], later[k] + 1e-12), vcd.level(signals["dn_d"], later[k] + 1e-12))
+            for k in range(1, count + 1)]
+
+
 def frames(signals):
     """(sample time, trits d(1..12), edge of the last trit) of every whole frame.
 
@@ -60,8 +66,7 @@ def frames(signals):
         later = [edge for edge in clock if edge > start]
         if len(later) < 13:
             break
-        trits = [measure.trit(vcd.level(signals["dp_d"], later[k] + 1e-12), vcd.level(signals["dn_d"], later[k] + 1e-12))
-                 for k in range(1, 13)]
+        trits = edge_trits(signals, later, 12)
         found.append((later[0], trits, later[12]))
     return found
 
@@ -126,9 +131,7 @@ def forced_trits(signals):
     for start, following in zip(loads, loads[1:]):
         later = [edge for edge in clock if edge > start]
         if sum(edge <= following for edge in later) == FORCED_LENGTH:
-            found.append([measure.trit(vcd.level(signals["dp_d"], later[k] + 1e-12),
-                                       vcd.level(signals["dn_d"], later[k] + 1e-12))
-                          for k in range(1, FORCED_LENGTH + 1)])
+            found.append(edge_trits(signals, later, FORCED_LENGTH))
     if len(found) != 2:
         raise MeasureError(f"{len(found)} forced frames in the dump, one pair expected")
     return found
