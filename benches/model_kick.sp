@@ -46,9 +46,9 @@ xdut vinp vinn vrefp vcm vrefn ibias clk load force force_up dp dn vdd 0 swecyc_
 .control
 set num_threads=1
 set record = kick.record
-* tolerances from a convergence run (Design failures, "Model missed the transistor
-* residue transfer")
-option trtol=1 reltol=1e-4
+* tolerance from a convergence run: at the default trtol of 7 the steps read up to
+* 0.78 mV off the converged ones at ff_cold
+option trtol=1
 save v(xdut.outp) v(xdut.outn) v(xdut.amp_inp) v(xdut.amp_inn) v(xdut.p1) v(dp) v(dn) v(vdd)
 tran 0.5n 18.1u 0 5n
 let output = v(xdut.outp) - v(xdut.outn)

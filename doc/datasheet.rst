@@ -297,8 +297,8 @@ phase before (none after a load, which resets the node). K is the step that
 the comparators' strobe leaves on Cg for the amplify phase. The comparators
 strobe as p1e falls and kick the OTA outputs, and the hold loop answers
 through Ch until p1 falls and cuts the OTA input node off. K follows the
-comparators' decisions and the held value (about +2.4 mV at -0.69 V and
--2.1 mV at +0.69 V at ff_cold, 0.35 % of the residue through Cg/Cf = 1.29),
+comparators' decisions and the held value (+2.2 mV at -0.69 V and -2.1 mV
+at +0.69 V at ff_cold, 0.4 % of the residue through Cg/Cf = 1.29),
 also when the sequencer forces d(1). Cf and Ch include the
 couplings of X and of Ch's plate to the nets that carry the output (Ch_out of
 Ch faces the output itself, which is shorted while Ch loads the input). Each
@@ -340,6 +340,35 @@ schematics):
        from -0.70 to +0.70 V: the OTA input 1 ns after p1 falls less its
        value 8 ns before, with each level's decisions; the model interpolates
        among the levels of its own trit
+
+The model is held to the transistors' held r(1) of nine inputs from -0.69 to
++0.69 V (``benches/model_transfer.sp``). The transient benches run at
+tolerances chosen by convergence runs at tighter settings (trtol 1, reltol
+1e-4, abstol 1e-14, vntol 1e-7, chgtol 1e-17, half the step limit), each of
+which moved the model's r(1) by under a tenth of the row's 1.5 mV at every
+corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Setting
+     - Worst move of the model's r(1)
+   * - Transfer (transistors' r(1))
+     - trtol 1, reltol 1e-4, 5 ns step limit
+     - 0.010 mV (tt and ff_cold)
+   * - Kick steps K
+     - trtol 1
+     - 0.067 mV (tt)
+   * - Comparator thresholds
+     - trtol 1, reltol 1e-4
+     - 0 (thresholds unchanged at every corner)
+   * - OTA transfer (quasi-static)
+     - default
+     - 0.004 mV (ss_hot)
+
+The transfer and kick benches warm up for about 10 us, until the output common
+mode has settled from the supply ramp.
 
 Noise is an estimate: ngspice's devices are silent in transient, so the model
 adds the kT/C of each sampling (2 kT C_node / C_fb^2 at the output) and the

@@ -775,10 +775,9 @@ README's.
      - about 360 to 420 s, 719 to 959 s
    * - model kick
      - the kick step K, through r(1), 0.15 mV
-     - trapezoidal, trtol 1, reltol 1e-4
-     - trtol 1 alone moved K by at most 0.067 mV (tt; ss 0.023, ss_hot
-       0.032, ff 0.014, ff_cold 0.034 mV); the deck also sets reltol
-       1e-4. At trtol 7, 0.98 mV at ff_cold.
+     - trapezoidal, trtol 1
+     - Moved K by at most 0.067 mV (tt; ss 0.023, ss_hot 0.032, ff
+       0.014, ff_cold 0.034 mV). At trtol 7, 0.98 mV at ff_cold.
      - 94 to 137 s at trtol 1, 615 to 1,016 s
    * - model comparators
      - the thresholds of the model

@@ -430,8 +430,8 @@ joins X in p2, which moves r(1) by Cg/Cf = 1.29 times the step. The step
 follows both comparators' decisions and the held value. Fix: a block bench
 (``benches/model_kick.sp``) measures the step at eleven held levels of each
 corner or sample, and the model carries F(v_hold) + K(v_hold) into the
-amplify phase instead of F(v_hold). The worst miss fell to 0.94 mV at ff_cold
-and 0.77 mV at ss. Shown by scratch transfer benches with probes at ff_cold
+amplify phase instead of F(v_hold). The worst miss over the five corners is
+now 1.04 mV, at ff. Shown by scratch transfer benches with probes at ff_cold
 and the model bench at each corner.
 
 Model benches read before the output common mode settled
@@ -487,3 +487,15 @@ rest to one level, the kick deck's own offset (at most 5 mV), within 0.5 mV;
 over the 45 runs of that CI run the levels agreed within 45 uV. The three
 records then give a DNL of 0.19, 0.12 and 0.25 LSB with no missing code.
 Shown by the fresh-clone CI run of 2026-12-21 and its records read again.
+
+Kick bench read the simulator
+-----------------------------
+
+At the default truncation tolerance of 7 the kick bench's steps lay up to
+0.78 mV from a converged run at ff_cold, which moved the model's r(1) by
+0.98 mV. At trtol 1 they move it by at most 0.067 mV (tt) against the
+converged runs, for 94 to 137 s of CPU time a corner instead of 230 to 310 s at
+trtol 1 with reltol 1e-4. The comparator bisection at the default tolerance
+read both thresholds 4.8 mV inside the converged ones at ff_cold and 5.5 mV at
+ff; at trtol 1 and reltol 1e-4 it reads them unchanged at every corner. Shown
+by scratch runs of both block benches at the five corners.
