@@ -64,13 +64,18 @@ def loop_gain(residues_zero, residues_up, trit_zero, trit_up):
     return (r2_zero - r2_up) / step + trit_zero - trit_up
 
 
-def chord_gain(low, high):
-    """Loop gain from two (held input, held r(1)) pairs of one d(1): the r(1) step over the input step."""
+def chord_slope(low, high):
+    """r(1) step over the held-input step of two (held input, held r(1)) pairs of one d(1)."""
     (input_low, first_low), (input_high, first_high) = finite(low, "held input and r(1)"), finite(high, "held input and r(1)")
     step = input_high - input_low
     if abs(step) < 0.1:
         raise MeasureError(f"held-input step {step:.4f} V is under 0.1 V")
-    gain = (first_high - first_low) / step
+    return (first_high - first_low) / step
+
+
+def chord_gain(low, high):
+    """Loop gain from two (held input, held r(1)) pairs of one d(1), refused outside a radix."""
+    gain = chord_slope(low, high)
     if not 1.5 < gain < 2.5:
         raise MeasureError(f"loop gain {gain:.4f} is no radix")
     return gain

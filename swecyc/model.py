@@ -384,7 +384,8 @@ def chord_gain(converter, low, high):
         converter.noise = noise
     if trits[0, 0] != trits[0, 1]:
         raise MeasureError(f"inputs {low} and {high} V differ in d(1)")
-    return measure.chord_gain((residues[0, 0], residues[1, 0]), (residues[0, 1], residues[1, 1]))
+    # no radix window: a faulty capacitor plan must still give the model's figures
+    return measure.chord_slope((residues[0, 0], residues[1, 0]), (residues[0, 1], residues[1, 1]))
 
 
 def radix_against_chords(converter, x_q22, chords):

@@ -94,6 +94,15 @@ def test_chord_gain_known_answer_in_both_orders():
     assert measure.chord_gain((0.2, -0.3), (0.55, 0.3965)) == pytest.approx(1.99, abs=1e-12)
 
 
+def test_chord_slope_outside_a_radix():
+    assert measure.chord_slope((0.05, 0.2), (0.16, 0.64)) == pytest.approx(4.0, abs=1e-12)
+    assert measure.chord_slope((0.16, 0.64), (0.05, 0.2)) == pytest.approx(4.0, abs=1e-12)
+    assert measure.chord_slope((0.05, 0.2), (0.16, -0.24)) == pytest.approx(-4.0, abs=1e-12)
+    for low, high in (((0.05, 0.2), (0.1, 0.4)), ((0.05, float("inf")), (0.16, 0.64))):
+        with pytest.raises(MeasureError):
+            measure.chord_slope(low, high)
+
+
 @pytest.mark.parametrize("low,high", [((0.2, -0.3), (0.25, -0.2)), ((0.2, -0.3), (0.55, 1.0)),
                                       ((0.2, -0.3), (0.55, -1.0)), ((0.2, float("nan")), (0.55, 0.4))])
 def test_chord_gain_refuses_bad_input(low, high):

@@ -189,6 +189,16 @@ def test_chord_gain_sees_the_capacitor_ratio():
     assert model.chord_gain(converter, 0.6, 0.25) == pytest.approx(2.01, rel=1e-6)
 
 
+def test_chord_gain_of_a_gain_of_four():
+    # Cs three units against one of Cf, as a plan with Cf units drawn as Cs
+    blocks = model.ideal_blocks()
+    blocks.cs *= 3
+    blocks.x_total = blocks.cs + blocks.cf
+    converter = model.Converter(blocks, noise=False)
+    assert model.chord_gain(converter, 0.05, 0.16) == pytest.approx(4.0, rel=1e-6)
+    assert model.chord_gain(converter, 0.16, 0.05) == pytest.approx(4.0, rel=1e-6)
+
+
 @pytest.mark.parametrize("pair", [(-0.3, 0.3), (0.25, 0.3), (float("nan"), 0.4)])
 def test_chord_gain_refused(pair):
     with pytest.raises(MeasureError):
