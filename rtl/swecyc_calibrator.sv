@@ -25,6 +25,9 @@ module swecyc_calibrator #(
   localparam int WEIGHT_FRACTION = 18;
   localparam int ITERATIONS = 14;
   localparam int DELTAS = 15;
+  // Horner steps a clock in the search
+  localparam int CHAIN = 3;
+  localparam int ITERATION_CLOCKS = DELTAS / CHAIN;
   localparam int WEIGHTS = 13;
   localparam int INDEX_BITS = (COLUMNS > 1) ? $clog2(COLUMNS) : 1;
 
@@ -72,32 +75,53 @@ module swecyc_calibrator #(
   logic signed [5:0] arriving;
   assign arriving = $signed(delta[6 * served +: 6]);
 
-  // the one multiplier: Horner steps, then the powers
+  // x = 1/2 + excess with |excess| < 0.034: the multipliers take the excess only
+  function automatic logic signed [29:0] multiply_add(input logic signed [29:0] operand,
+                                                      input logic signed [18:0] excess,
+                                                      input logic signed [29:0] addend);
+    logic signed [48:0] partial;
+    logic signed [52:0] product;
+    partial = operand * excess;
+    product = (53'(operand) <<< (FRACTION - 1)) + 53'(partial);
+    return $signed(product[FRACTION + 29:FRACTION]) + addend;
+  endfunction
+
+  // three multiply-adds chained: Horner steps, the first alone for the powers
   logic [22:0]        bound_sum;
   logic [21:0]        middle;
   logic signed [29:0] operand;
   logic [21:0]        factor;
   logic signed [18:0] excess;
-  logic signed [48:0] partial;
-  logic signed [52:0] product;
-  logic signed [29:0] scaled;
   logic signed [29:0] addend;
-  logic signed [29:0] horner_next;
+  logic signed [29:0] after_one;
+  logic signed [29:0] after_two;
+  logic signed [29:0] after_three;
 
   assign bound_sum = {1'b0, low} + {1'b0, high};
   assign middle = bound_sum[22:1];
 
   // Horner from delta(16) down to delta(2), then one bare multiply
   logic signed [5:0] leading;
-  logic signed [5:0] following;
+  logic signed [5:0] following_one;
+  logic signed [5:0] following_two;
+  logic signed [5:0] following_three;
   assign leading = stored[16];
-  assign following = (count == 4'(DELTAS - 1)) ? 6'sd0 : stored[5'd15 - 5'(count)];
+
+  always_comb begin
+    case (count)
+      4'd1: {following_one, following_two, following_three} = {stored[12], stored[11], stored[10]};
+      4'd2: {following_one, following_two, following_three} = {stored[9], stored[8], stored[7]};
+      4'd3: {following_one, following_two, following_three} = {stored[6], stored[5], stored[4]};
+      4'd4: {following_one, following_two, following_three} = {stored[3], stored[2], 6'sd0};
+      default: {following_one, following_two, following_three} = {stored[15], stored[14], stored[13]};
+    endcase
+  end
 
   always_comb begin
     if (state == STATE_SEARCH) begin
       factor = middle;
       operand = (count == 4'd0) ? 30'(leading) <<< FRACTION : horner;
-      addend = 30'(following) <<< FRACTION;
+      addend = 30'(following_one) <<< FRACTION;
     end else begin
       factor = x;
       operand = $signed({8'd0, power});
@@ -105,20 +129,18 @@ module swecyc_calibrator #(
     end
   end
 
-  // x = 1/2 + excess with |excess| < 0.034: the multiplier takes the excess only
   assign excess = 19'($signed({1'b0, factor}) - $signed({1'b0, X_HALF}));
-  assign partial = operand * excess;
-  assign product = (53'(operand) <<< (FRACTION - 1)) + 53'(partial);
-  assign scaled = $signed(product[FRACTION + 29:FRACTION]);
-  assign horner_next = scaled + addend;
+  assign after_one = multiply_add(operand, excess, addend);
+  assign after_two = multiply_add(after_one, excess, 30'(following_two) <<< FRACTION);
+  assign after_three = multiply_add(after_two, excess, 30'(following_three) <<< FRACTION);
 
-  // the last Horner step of an iteration moves one bound
+  // the last clock of an iteration moves one bound
   logic        above_target;
   logic [21:0] low_next;
   logic [21:0] high_next;
   logic        range_end;
   logic [21:0] x_found;
-  assign above_target = horner_next > $signed({4'd0, target, 22'd0});
+  assign above_target = after_three > $signed({4'd0, target, 22'd0});
   assign low_next = above_target ? low : middle;
   assign high_next = above_target ? middle : high;
   // an end that never moved: root outside the range
@@ -174,9 +196,9 @@ module swecyc_calibrator #(
           end
         end
         STATE_SEARCH: begin
-          horner <= horner_next;
+          horner <= after_three;
           count <= count + 4'd1;
-          if (count == 4'(DELTAS - 1)) begin
+          if (count == 4'(ITERATION_CLOCKS - 1)) begin
             low <= low_next;
             high <= high_next;
             count <= 4'd0;
@@ -195,8 +217,8 @@ module swecyc_calibrator #(
         STATE_WEIGHTS: begin
           // the column takes x^1 .. x^13, one a clock through a whole frame
           if (take[served]) begin
-            power <= scaled[21:0];
-            weight <= rounded(scaled[21:0]);
+            power <= after_one[21:0];
+            weight <= rounded(after_one[21:0]);
             count <= count + 4'd1;
             if (count == 4'(WEIGHTS)) begin
               ready[served] <= 1'b0;
