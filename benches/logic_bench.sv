@@ -23,7 +23,9 @@ module logic_column #(
   localparam int NORMAL_TRITS = 12;
   localparam int FORCED_TRITS = 16;
   localparam int RING_WEIGHTS = 13;
-  localparam int DONE_CLOCKS = 256;
+  // a queued column at its worst frame phase: choice, 15 deltas replayed, 70 search clocks,
+  // 11 to the frame start and 13 weights; alone, 85 or 109
+  localparam int DONE_CLOCKS = 112;
   localparam int RESET_CLOCKS = 3;
   localparam int WAIT_CLOCKS = 4000;
   localparam logic [17:0] RADIX_HALF = 18'd131072;
@@ -271,6 +273,7 @@ module logic_column #(
   task automatic check_calibration();
     int from;
     int waited;
+    string queued_text = "";
     logic_bench.calibrations_checked++;
     logic_bench.checks++;
     from = (logic_bench.last_release > last_forced_clock) ? logic_bench.last_release : last_forced_clock;
@@ -290,6 +293,8 @@ module logic_column #(
         logic_bench.longest_alone = waited;
     end else begin
       logic_bench.queued++;
+      if (logic_bench.clocks - from > logic_bench.longest_queued)
+        logic_bench.longest_queued = logic_bench.clocks - from;
     end
 
     // round robin: no other column served twice while this one waited
@@ -308,9 +313,10 @@ module logic_column #(
     expect_value("ring x^13", sequencer.thirteenth, expected_weights[RING_WEIGHTS]);
     for (int k = 1; k <= RING_WEIGHTS; k++)
       ring_weights[k] = expected_weights[k];
+    if (from != last_forced_clock)
+      queued_text = $sformatf(" (queued, %0d after the release)", logic_bench.clocks - from);
     $display("%0s, column %0d, clock %0d: radix %0d, cal_error %0d, cal_done %0d clocks after the last forced trit%0s",
-             logic_bench.case_name, COLUMN, logic_bench.clocks, radix, cal_error, waited,
-             (from == last_forced_clock) ? "" : " (queued)");
+             logic_bench.case_name, COLUMN, logic_bench.clocks, radix, cal_error, waited, queued_text);
   endtask
 
   // outputs just after the edge
@@ -699,6 +705,7 @@ module logic_bench;
   int    alone = 0;
   int    queued = 0;
   int    longest_alone = 0;
+  int    longest_queued = 0;
   int    busy_starts = 0;
   int    live_deltas = 0;
   int    chosen_late = 0;
@@ -722,6 +729,7 @@ module logic_bench;
     $display("calibrations_alone = %0d", alone);
     $display("calibrations_queued = %0d", queued);
     $display("longest_alone_clocks = %0d", longest_alone);
+    $display("longest_queued_clocks = %0d", longest_queued);
     $display("starts_while_serving = %0d", busy_starts);
     $display("deltas_live = %0d", live_deltas);
     $display("deltas_replayed = %0d", replayed_deltas);

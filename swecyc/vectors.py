@@ -184,7 +184,7 @@ def build():
     vectors.reset()
     vectors.calibrate(0, 2.05, 1, 2)
     vectors.convert(0, 2.05, 24, 0.23)
-    for column, (gain, pairs, clocks) in enumerate(((1.93, 1, 90), (2.09, 2, 150), (1.97, 1, 200)), 1):
+    for column, (gain, pairs, clocks) in enumerate(((1.93, 1, 60), (2.09, 2, 100), (1.97, 1, 200)), 1):
         vectors.idle(column, clocks)
         vectors.convert(column, gain, 2, 0.31 * column)
         vectors.calibrate(column, gain, pairs, 3 * column + 1, busy=True)
@@ -196,7 +196,7 @@ def build():
     vectors.reset()
     vectors.calibrate(0, 2.02, 1, 2)
     vectors.convert(0, 2.02, 8, 0.1)
-    vectors.idle(1, 237)
+    vectors.idle(1, 93)
     vectors.calibrate(1, 1.95, 1, 1)
     vectors.convert(1, 1.95, 8, 0.2)
     vectors.wait()
@@ -243,7 +243,7 @@ def build():
     vectors.convert(1, 2.07, 24, 0.29)
     vectors.pulse(1, 40)
     vectors.pulse(1, 60)
-    vectors.pulse(1, 150)
+    vectors.pulse(1, 20)
     vectors.wait()
 
     # reset in the forced frames, in the search and while the weights load, then a fresh calibration
@@ -254,7 +254,7 @@ def build():
     vectors.wait()
     vectors.calibrate(0, 1.96, 15, 4, seed=2)
     vectors.calibrate(1, 2.04, 1, 0)
-    vectors.reset(200)
+    vectors.reset(100)
     vectors.convert(0, 1.96, 12, 0.47)
     vectors.calibrate(0, 1.96, 1, 5)
     vectors.convert(0, 1.96, 24, 0.57)
@@ -274,7 +274,7 @@ def build():
     vectors.case("reset_loading")
     vectors.reset()
     vectors.calibrate(3, 1.99, 1, 0)
-    vectors.reset(270)
+    vectors.reset(122)
     vectors.convert(3, 1.99, 12, 0.53)
     vectors.calibrate(3, 1.99, 1, 4)
     vectors.convert(3, 1.99, 24, 0.63)

@@ -101,8 +101,9 @@ def test_bench_covers_the_shared_calibrator(tmp_path):
     for name in ("calibrations_queued", "starts_while_serving", "deltas_live", "deltas_replayed",
                  "chosen_inside_last_frame"):
         assert figure(result, name) >= 1, name
-    # no other column queued: cal_done at most 256 clocks after the last forced trit
-    assert figure(result, "longest_alone_clocks") <= 256
+    # alone: 85 clocks after the last forced trit, 109 with the deltas replayed; queued: at most 112 after the release
+    assert figure(result, "longest_alone_clocks") == 109
+    assert 101 <= figure(result, "longest_queued_clocks") <= 112
 
 
 FLOW = ROOT / "flow" / "run.sh"
