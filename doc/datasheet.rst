@@ -223,8 +223,9 @@ sequencer runs P pairs of 16-cycle frames, the first of each pair with d(1)
 forced to 0 and the second with d(1) forced to +1, and sums the trit
 differences per k in a ring of 15 registers that turns once a forced trit.
 The calibrator searches x in (0.4706, 0.5333] by 14 halvings, evaluating
-sum delta(k) x^(k-1) by Horner's rule with one multiply-add a clock, and
-builds the weights x^1 to x^13 with the same multiplier. The sequencer keeps
+sum delta(k) x^(k-1) by Horner's rule with three multiply-adds chained in
+each clock, and builds the weights x^1 to x^13 with the first of them, one a
+clock. The sequencer keeps
 the weights in a ring that turns once a trit slot and stands at x^1 at every
 frame start, so the rebuild reads only its head; x^13 waits in a register
 beside it, for 13-trit frames to turn the ring through. A conversion in progress when
@@ -254,20 +255,24 @@ the last one served.
        forced frame decides them when ``select`` came by its d(2), otherwise
        read again from the ring once the frame is over
    * - Search
-     - 210
-     - 14 iterations of 15 multiply-adds; ``ready`` rises with x
+     - 70
+     - 14 iterations of 15 multiply-adds, three a clock; ``ready`` rises
+       with x
    * - Weights
      - 13
      - From the column's next frame start, ``take`` takes x^1 to x^12 into
        the ring's tail as the rebuild reads the old ones, then x^13; on the
        last, ``cal_done`` rises with ``radix`` = x^1 and ``cal_error``
 
-With no other column queued, ``cal_done`` rises 229 clocks after the last
-forced trit, at every P, and 241 clocks when the calibrator came free inside
-the last forced frame. A queued column's ``cal_done`` comes at most 256
-clocks after the calibrator's release (the logic bench checks both bounds). A
-calibration of a column alone takes 32 P + 229 clocks from the first forced
-frame, 485 clocks (404 us) at P = 8. A search that ends at either edge of its
+With no other column queued, ``cal_done`` rises 85 clocks after the last
+forced trit, at every P, and 109 clocks when the calibrator came free inside
+the last forced frame; the column takes x^13 on that edge. ``ready`` rises 71
+clocks after the last forced trit, one clock before the frame start that
+begins the weights. A queued column's ``cal_done`` comes 101 to 112 clocks
+after the calibrator's release, as its frame falls; the logic bench holds
+both to 112 clocks and reached 85, 109 and 112 (``benches/logic_bench.sh``,
+2026-12-22). A calibration of a column alone takes 32 P + 85 clocks from the
+first forced frame, 341 clocks (284 us) at P = 8. A search that ends at either edge of its
 range raises ``cal_error`` and keeps x = 0.5.
 
 The calibrator computes x and the powers x^k in unsigned fixed point with 22
