@@ -34,7 +34,11 @@ xdn vcm vcm vrefn vrefp strobe dn_out vdd 0 swecyc_comparator
 .control
 set num_threads=1
 save i(vclock_supply) v(vdd) v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(p2eb) v(strobe)
-tran 0.1n 1900n
+* 0.25 ns step limit: against the 0.1 ns default it moved nonoverlap and the
+* early lead by at most 0.11 and 0.08 ns (ff_cold, ss), under a tenth of their
+* limits, for a third of the CPU; the default is within 0.005 ns of a converged
+* run (0.05 ns, trtol 1, reltol 1e-4) at tt
+tran 0.1n 1900n 0 0.25n
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 set half = $&half

@@ -97,7 +97,9 @@ foreach side 1 -1
     alter @vinp[pwl] = [ 0 $&level_p 1u $&level_p ]
     alter @vinn[pwl] = [ 0 $&level_n 1u $&level_n ]
     set middle = $&middle
-    tran 0.2n 1000n 0 0.5n
+    * 2 ns step limit: against 0.5 ns it moved a threshold by at most one
+    * bisection step at tt and in two samples, for 40 % less CPU
+    tran 0.2n 1000n 0 2n
     meas tran supply find v(vdd) at=1n
     if $side > 0
       meas tran q_final find v(dp) at=995n

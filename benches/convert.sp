@@ -7,17 +7,17 @@ calibration with eight DC conversions during the radix search, on transistors
 .option trtol=1
 
 * calibration at +Vref/4 from the start; cal_start is first seen at edge 21, so
-* the forced frames start at edge 25 and cal_done rises at edge 287
+* the forced frames start at edge 25 and cal_done rises at edge 143
 vstart start_source 0 pwl(0 0 'lead + 20.5 * period' 0 'lead + 20.5 * period + edge' {vdd})
 xrstart start_source cal_start sky130_fd_pr__res_generic_po w=0.5 l=10
 
-* ten levels converted while the radix is searched (frames at edges 69 to 177), then
-* two with the calibrated weights (edges 285 and 297), whose sequencer codes are checked
+* ten levels (frames at edges 69 to 177), the radix search ending during them, then
+* two with the calibrated weights (edges 189 and 201), whose sequencer codes are checked
 * against the codes rebuilt from their trits. Each level starts six clocks before its
-* frame's load and ends six after; zero waits between the two groups.
+* frame's load and ends six after.
 .param change = {lead + 64 * period}
 .param step = {12 * period}
-.param checked = {change + 18 * step}
+.param checked = {change + 10 * step}
 vinput input_source 0 pwl(0 0.175 change 0.175 'change + edge' -0.6125
 + 'change + step' -0.6125 'change + step + edge' -0.4375
 + 'change + 2 * step' -0.4375 'change + 2 * step + edge' -0.2625
@@ -35,7 +35,7 @@ vinput input_source 0 pwl(0 0.175 change 0.175 'change + edge' -0.6125
 set num_threads=1
 shell ln -sf "$ROOT/build/rtl/swecyc_logic.vvp" swecyc_logic.vvp
 save v(vdd) v(xdut.outp) v(xdut.outn) v(dp) v(dn) v(force) v(force_up) i(vvdd) i(vvrefp) i(vvcm) i(vvrefn)
-tran 1n 260.1u 0 5n
+tran 1n 180.1u 0 5n
 let period = 833.333e-9
 let lead = 50e-9
 let half = period / 2
@@ -87,8 +87,7 @@ echo "r2_up $&r2_up" >> convert.record
 echo "dp2_up $&dp2_up" >> convert.record
 echo "dn2_up $&dn2_up" >> convert.record
 
-* level windows, clock edges 64 + 12 (k - 1) to 76 + 12 (k - 1), 96 later for
-* the two after cal_done
+* level windows, clock edges 64 + 12 (k - 1) to 76 + 12 (k - 1)
 let levels = vector(12)
 let levels[0] = -0.6125
 let levels[1] = -0.4375
@@ -105,16 +104,12 @@ let levels[11] = 0.35
 let index = 0
 while index < 12
   let number = index + 1
-  let later = 0
-  if index >= 10
-    let later = 96
-  end
-  let level_from = lead + (64 + 12 * index + later) * period + 2n
+  let level_from = lead + (64 + 12 * index) * period + 2n
   let level_to = level_from + 12 * period
   let value = levels[index]
   echo "level $&number $&level_from $&level_to $&value" >> convert.record
   * the input as held in p1 of the frame's cycle 1
-  let held_at = lead + (71 + 12 * index + later) * period + half - 15n
+  let held_at = lead + (71 + 12 * index) * period + half - 15n
   meas tran held find residue at=$&held_at
   echo "held $&number $&held" >> convert.record
   * its first residue r(1), held in p1 of cycle 2

@@ -792,3 +792,19 @@ README's.
        converged run at ff stopped after its transient part: its
        ``.noise`` stalls, and noise is no transient figure.
      - about 10 s, 38 to 153 s
+   * - clkgen
+     - nonoverlap_ns, 0.2 ns; early_lead_ns, 0.1 ns
+     - trapezoidal, trtol 7, 0.25 ns step limit
+     - Against the 0.1 ns default, nonoverlap moved by 0.015, 0.004 and
+       0.109 ns and the early lead by 0.042, 0.081 and 0.011 ns at tt, ss
+       and ff_cold. The default is within 0.002 and 0.007 ns of a run at
+       0.05 ns, trtol 1 and reltol 1e-4 at tt. A 0.5 ns limit moved
+       nonoverlap by 0.25 ns at ss and was not taken.
+     - 24 s, 70 s (default), 111 s
+   * - comparator
+     - threshold_error_mv, 4 mV
+     - trapezoidal, trtol 7, 2 ns step limit in the threshold search
+     - Against 0.5 ns, each threshold the same or one bisection step
+       (0.625 mV) apart, at tt and in samples 1 and 2; the decision
+       transient is unchanged.
+     - 19 s, 32 s a sample

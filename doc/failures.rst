@@ -499,3 +499,39 @@ trtol 1 with reltol 1e-4. The comparator bisection at the default tolerance
 read both thresholds 4.8 mV inside the converged ones at ff_cold and 5.5 mV at
 ff; at trtol 1 and reltol 1e-4 it reads them unchanged at every corner. Shown
 by scratch runs of both block benches at the five corners.
+
+Model refused a faulty capacitor plan
+-------------------------------------
+
+The planted fault that draws the top row's flip-around units as sampling
+units (G near 4) must fail the sndr row, but the model bench gave no figures
+at any corner: the model's chord gain, a diagnostic beside the SNDR, went
+through the transistor check's radix window (1.5 to 2.5) and refused a loop
+gain of 3.98. The fault check failed for it in the project's CI run of
+2026-12-21. Fix: the model's chord gain takes the r(1) step over the input
+step with no radix window; the window stays on the transistors' chords.
+With the fault planted, the model bench at tt now gives an SNDR of 9.8 dB
+(scratch run of 2026-12-22).
+
+Kick of a mismatch sample at the default tolerance
+--------------------------------------------------
+
+To save CPU in model_mismatch, the kick bench of samples 1 to 6 was run at
+trtol 7 and the model's DNL compared with the same samples' kick at trtol 1
+and reltol 1e-4 from the CI run of 2026-12-21. The kick steps moved by 1.1 to
+1.3 mV, and the DNL by 0.002 to 0.26 LSB (sample 3: 0.144 against 0.409
+LSB), over the row's tenth of 0.05 LSB: the errors differ from level to
+level and bend the kick within a trit. Taking the kick out altogether moved
+the DNL of eight samples by at most 0.015 LSB. Not taken; the kick bench
+stays at trtol 1 in every sample. Shown by scratch runs of 2026-12-22.
+
+Tolerance changed after the warm-up
+-----------------------------------
+
+To run the warm-up of the model's decks at trtol 7 and only their levels at
+trtol 1, the kick bench was stopped after its warm-up, set to trtol 1 and
+resumed. Its kick steps came out as a whole run at trtol 7 gives them (the
+same to 3 uV at ten levels, 77 uV apart at one) and up to 0.83 mV from a
+run at trtol 1: ngspice keeps the tolerance that the transient started
+with. Not taken.
+Shown by a scratch kick bench at tt, 2026-12-22.

@@ -8,8 +8,8 @@ from .records import post
 
 RADIX_BITS = 18
 EIGHT = 8
-# the eight levels, the overload and zero are converted during the radix search;
-# the levels after them are converted with the calibrated weights
+# the eight levels, the overload and zero, rebuilt here with the calibrated x;
+# the levels after them the sequencer rebuilds with the calibrated weights
 SEARCH_LEVELS = 10
 RADIX_AGREEMENT = 0.0005
 FORCED_LENGTH = 16
