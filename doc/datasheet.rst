@@ -553,7 +553,7 @@ Area and power
      - not simulated
      - not simulated
    * - swecyc_calibrator, sky130hd, one an array (four columns)
-     - 85,414 um2 core (34,557 um2 of cells from synthesis, 40 %
+     - 171,925 um2 core (69,220 um2 of cells from synthesis, 40 %
        utilization)
      - not simulated
      - not simulated
@@ -562,10 +562,12 @@ Area and power
      - 0.248 mW
      - 0.287 mW
 
-The logic's areas are from ``flow/run.sh swecyc_sequencer`` and
-``flow/run.sh swecyc_calibrator`` (the stock flow, routed with no violation
-and no negative slack at the slow and fast Liberty corners), 2026-12-21, which
-took 369 s and 1,012 s of one thread.
+The logic's areas are from ``flow/run.sh swecyc_sequencer`` (2026-12-21, 369 s
+of one thread) and ``flow/run.sh swecyc_calibrator`` (2026-12-22, 9,849 cells,
+2,084 s of one thread), the stock flow, each routed with no violation and no
+negative slack at the slow and fast Liberty corners. The calibrator's three
+multipliers double its area and its flow time against the one of the
+2026-12-21 run (85,414 um2, 1,012 s).
 
 Power by block is from ``make power`` (``benches/power.sp``, six conversions
 across the range after a warm-up frame, a separate supply meter for each
