@@ -670,9 +670,11 @@ the sign-off run.
      - serious
      - The logic splits. swecyc_sequencer stays in each column with a
        weight ring that turns on trit slots only; swecyc_calibrator, one an
-       array, runs the search and the powers of x with one multiplier for
-       one column at a time. ``cal_done`` rises 229 clocks after the
-       column's last forced trit when no other column waits.
+       array, runs the search and the powers of x with one multiplier (three
+       chained multiply-adds since finding 38) for
+       one column at a time. ``cal_done`` rose 229 clocks after the
+       column's last forced trit when no other column waits (85 since
+       finding 38).
      - Own row ``sequencer_area`` (30,830 um2 against 40,000 um2 in the
        flow run of 2026-12-21); logic_bench with four columns on one
        calibrator, ``cal_start`` while another column is served;
@@ -705,6 +707,46 @@ the sign-off run.
        compare the model with the transistors stay at least 5 mV from the
        thresholds.
      - A scratch transfer at ss with a level at -0.1786 V.
+   * - 38
+     - The calibrator's 229 clocks after the last forced trit kept the
+       converter's transistors running idle: convert simulated 260 us, of
+       which 80 us waited for ``cal_done``, at about 5 s of CPU a clock.
+     - moderate
+     - The calibrator evaluates three chained Horner steps a clock (three
+       multiply-adds where the plan had one multiplier), with the same
+       arithmetic: ``cal_done`` rises 85 clocks after the last forced
+       trit (109 when the deltas are replayed, at most 112 after the
+       calibrator's release for a queued column). convert now ends 180 us
+       in, with its two checked levels right after the ten. The
+       calibrator doubles: 171,925 um2 of core and 2,084 s of flow CPU
+       against 85,414 um2 and 1,012 s; a Booth-recoded version with 17 %
+       less cell area routed more slowly and was dropped.
+     - logic_bench (``cal_done`` within 112 clocks, bit-true codes);
+       convert at tt, 1,307 s against 2,253 s of one thread, the same x,
+       codes and line fit (scratch runs of 2026-12-22).
+   * - 39
+     - The whole CI run takes more than the 200 minutes of one thread that
+       a two-core machine allows: convert at five corners, calibrate in
+       three samples, the model at five corners twice (its planted fault
+       reruns it) and model_mismatch with the kick bench in each of 40
+       samples are each near an hour on their own.
+     - serious
+     - Step limits and tolerances taken where a tighter run moves no
+       figure by a tenth of its limit (clkgen, the comparator's threshold
+       search); convert shortened (finding 38). Cheaper settings that moved
+       a figure were not taken (Design failures: the mismatch kick at
+       trtol 7, a tolerance change after the warm-up, convert at a 20 ns
+       step limit, which moved x by 2.1e-4).
+     - ``ci_cpu_time`` in ``signoff/pending``, with the total of the last
+       fresh-clone run.
+   * - 40
+     - A capacitor plan far from G = 2 (the planted fault with Cf units
+       drawn as Cs, G near 4) made the model bench refuse all figures: the
+       model's chord-gain diagnostic used the transistor check's radix
+       window, so the fault run read no sndr at all.
+     - moderate
+     - The model's chord gain has no radix window.
+     - fault_circuit_model; a model test at G = 4.
 
 Convergence
 -----------

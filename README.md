@@ -33,7 +33,7 @@ Each code is then rebuilt as 512 + 512 sum d(k) x^k.
                                        | weights, cal_error       |
             +--------------------------+---------------------------+
             | swecyc_calibrator (SystemVerilog), one an array:       |
-            | radix search and powers of x, one multiplier           |
+            | radix search and powers of x, three multiply-adds      |
             +--------------------------------------------------------+
 ```
 
