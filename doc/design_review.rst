@@ -736,9 +736,12 @@ the sign-off run.
        search); convert shortened (finding 38). Cheaper settings that moved
        a figure were not taken (Design failures: the mismatch kick at
        trtol 7, a tolerance change after the warm-up, convert at a 20 ns
-       step limit, which moved x by 2.1e-4).
-     - ``ci_cpu_time`` in ``signoff/pending``, with the total of the last
-       fresh-clone run.
+       step limit, which moved x by 2.1e-4). The calibrator's flow at 30 and
+       25 % utilization saved 8 % of its CPU for 34 and 60 % more area, and
+       was not taken.
+     - ``ci_cpu_time`` in ``signoff/pending``: 494 minutes of one thread
+       in the fresh-clone run of 2026-12-22 on 8 cores, against about 540
+       minutes, still unfinished, in that of 2026-12-21.
    * - 40
      - A capacitor plan far from G = 2 (the planted fault with Cf units
        drawn as Cs, G near 4) made the model bench refuse all figures: the

@@ -51,15 +51,12 @@ capacitance-only extraction in every bench that uses them. The switches, the
 comparators and the clock generator are schematics with junction areas and
 estimated wire loads, so the sign-off command labels every converter figure
 "on the schematic"; the From column below says what each figure rests on.
-Every figure is from `make test` in a fresh clone on 2026-12-21, with
-convert and calibrate at a truncation tolerance of 1. That run gave SIGNOFF
-PASS for core.toml and headroom.toml and ended SIGNOFF FAIL for swecyc.toml:
-three of the 40 model_mismatch samples (6, 9 and 29) gave no figures, because
-a check of the kick bench refused their own input offset (Design failures,
-"Kick bench refused mismatch samples"). The check was mended after the run,
-and those three samples' records, read again, give a DNL of 0.19, 0.12 and
-0.25 LSB with no missing code. A figure over corners is the worst of tt, ss,
-ss_hot, ff and ff_cold.
+Every figure is from `.ci/run` (`make test`) in a fresh clone on 2026-12-22,
+with convert and calibrate at a truncation tolerance of 1. That run gave
+SIGNOFF PASS for core.toml and headroom.toml and SIGNOFF OPEN for
+swecyc.toml: 33 of its 35 rows passed, the two radix rows failed and stand in
+`signoff/pending`, and its three planted faults were caught. A figure over
+corners is the worst of tt, ss, ss_hot, ff and ff_cold.
 
 ![swecyc_core layout](doc/swecyc_core_layout.png)
 
@@ -74,12 +71,12 @@ ss_hot, ff and ff_cold.
 | pm_common_mode | at least 60 degrees, every corner | 88.9 degrees at ff_cold | extracted core | loop, each corner |
 | startup | at most 20 mV, every corner | 6.8 mV at ff | extracted core | startup, each corner |
 | offset | at most 8 LSB, each of 20 samples | 3.86 LSB (sample 6) | extracted core | offset, tt, 20 mismatch samples |
-| sndr | at least 57 dB, every corner | 59.07 dB at ff | model, extracted-core parameters | model, each corner |
-| sndr_stretch | at least 59 dB (stretch) | 59.07 dB at ff | model | model, each corner |
-| model_match | at most 1.5 mV | 1.05 mV at ff (0.78 tt, 0.77 ss, 0.70 ss_hot, 0.94 ff_cold) | model against extracted core | model, each corner |
+| sndr | at least 57 dB, every corner | 59.11 dB at ff | model, extracted-core parameters | model, each corner |
+| sndr_stretch | at least 59 dB (stretch) | 59.11 dB at ff | model | model, each corner |
+| model_match | at most 1.5 mV | 1.04 mV at ff (0.71 tt, 0.76 ss, 0.68 ss_hot, 0.92 ff_cold) | model against extracted core | model, each corner |
 | dnl | at most 0.5 LSB, 40 samples | 0.30 LSB (sample 30) | model | model_mismatch, tt, 40 mismatch samples |
 | missing_codes | none, 40 samples | 0 | model | model_mismatch, tt, 40 mismatch samples |
-| logic_bench | no failed check | 0 of 75,572 checks | logic | logic_bench |
+| logic_bench | no failed check | 0 of 61,260 checks | logic | logic_bench |
 | logic_reset | no unknown output | 0 in 4,624 checks | logic | logic_reset |
 | flow_route and four slacks | no violation, no negative slack | 0 violations; setup 327.6 / 331.1 ns, hold 0.277 / 0.094 ns (slow / fast) | sky130hd, routed | logic_flow |
 
@@ -94,10 +91,10 @@ Rows of the project's own, from the design reviews, in the same run:
 | comparator_decision | at most 5 ns, 10 mV overdrive | 1.52 ns at ss | schematic | comparator, each corner |
 | zero_after_overload | at most 1 LSB | 0.25 LSB at ff_cold | extracted core | convert, each corner |
 | switch_time_constant | at most 4 ns | 3.32 ns at ss_hot | schematic | switches, each corner |
-| nonoverlap | at least 2 ns | 2.42 ns at ff_cold | schematic | clkgen, each corner |
-| early_lead | at least 1 ns | 1.25 ns at ff_cold | schematic | clkgen, each corner |
+| nonoverlap | at least 2 ns | 2.32 ns at ff_cold | schematic | clkgen, each corner |
+| early_lead | at least 1 ns | 1.27 ns at ff_cold | schematic | clkgen, each corner |
 | sequencer_area | at most 40,000 um2 of core | 30,830 um2 (1,524 cells) | sky130hd, routed | logic_flow |
-| calibrator_route and four slacks | no violation, no negative slack | 0 violations; setup 328.8 / 331.9 ns, hold 0.443 / 0.142 ns (slow / fast); 85,414 um2 of core, 5,406 cells for four columns | sky130hd, routed | calibrator_flow |
+| calibrator_route and four slacks | no violation, no negative slack | 0 violations; setup 328.1 / 331.5 ns, hold 0.548 / 0.167 ns (slow / fast); 171,925 um2 of core, 9,849 cells for four columns | sky130hd, routed | calibrator_flow |
 | ota_headroom | at least 50 mV above saturation | 58.5 mV at ff_cold | schematic (headroom.toml) | ota_op, each corner |
 | core_gain | at least 60 dB at the core's ports | 73.3 dB at ff | extracted core (core.toml) | core_gain, each corner |
 
@@ -120,40 +117,40 @@ and `signoff/pending`).
 ## Benches
 
 Each bench runs at the five corners unless the table says otherwise. CPU time
-is of one run on one thread, read from the fresh-clone CI run of 2026-12-21
-(the scratch runs of the design review's Convergence for settle and the model decks), where up to eight simulations shared the 8 cores; CPU time grows
-with the load of the machine.
+is of one run on one thread at tt: for model, model_mismatch and the two flows
+as the fresh-clone CI run of 2026-12-22 printed it, with up to eight runs
+sharing the 8 cores, and for the others from scratch runs of 2026-12-22 with
+four to nine runs at once. CPU time grows with the load of the machine.
 
 | Bench | What it runs | Rows | CPU a run |
 |---|---|---|---|
-| convert | swecyc_adc with the column logic (one sequencer, one calibrator) in d_cosim: calibration, twelve DC levels, power; 260 us at trtol 1 | dc_linearity_typical, dc_linearity, power, radix_error, zero_after_overload | 1,667 to 1,938 s |
-| calibrate | the forced pair and five levels, three mismatch samples at tt; 110 us at trtol 1, the radix from the calibrator's twin over the forced trits | radix_error_mismatch | about 750 s a sample |
-| settle | full-scale, d = 0 and near-zero residue steps in amplify and hold, gear integration | residue_settling | about 200 s |
-| loop | loop gain in amplify, hold and common mode (Middlebrook) | pm_amplify, pm_hold, pm_common_mode | about 50 s |
-| startup | supply ramp from 0 V with clocks running | startup | about 40 s |
-| offset | zero input loaded, held and amplified, 20 mismatch samples at tt | offset, offset_spread | 30 to 61 s a sample |
-| comparator | both comparators' thresholds and decision time, 20 mismatch samples at tt | comparator_threshold, comparator_decision | about 30 s |
-| clkgen | phases and strobe, loaded by the switches and comparators | nonoverlap, early_lead | about 60 s |
-| switches | on-resistance over the passed level | switch_time_constant | about 30 s |
-| model | block benches (capacitors, OTA transfer, loop, noise, comparators, the strobe's kick) at the corner, the transistors' converged residue transfer, then the model's 4096-point tone | sndr, sndr_stretch, model_match | about 410 s |
-| model_mismatch | block benches of one mismatch sample with the kick bench, then the model's DNL by bisection, 40 samples at tt | dnl, missing_codes | 110 to 170 s a sample |
-| logic_bench | four columns on one calibrator in Icarus against the model's vectors, one run | logic_bench | 10 s |
-| logic_reset | reset of the sequencer and the calibrator in Icarus, bit by bit, one run | logic_reset | 1 s |
-| logic_flow | the stock OpenROAD flow on swecyc_sequencer (sky130hd, slow and fast corners), one run | flow_route, the four slacks, sequencer_area | 453 s |
-| calibrator_flow | the same flow on swecyc_calibrator for four columns, one run | calibrator_route and its four slacks | 1,096 s |
+| convert | swecyc_adc with the column logic (one sequencer, one calibrator) in d_cosim: calibration, twelve DC levels, power; 180 us at trtol 1 | dc_linearity_typical, dc_linearity, power, radix_error, zero_after_overload | 1,307 s |
+| calibrate | the forced pair and five levels, three mismatch samples at tt; 110 us at trtol 1, the radix from the calibrator's twin over the forced trits | radix_error_mismatch | about 990 s a sample |
+| settle | full-scale, d = 0 and near-zero residue steps in amplify and hold, gear integration | residue_settling | 186 s |
+| loop | loop gain in amplify, hold and common mode (Middlebrook) | pm_amplify, pm_hold, pm_common_mode | 76 s |
+| startup | supply ramp from 0 V with clocks running | startup | 55 s |
+| offset | zero input loaded, held and amplified, 20 mismatch samples at tt | offset, offset_spread | about 63 s a sample |
+| comparator | both comparators' thresholds and decision time, 20 mismatch samples at tt | comparator_threshold, comparator_decision | 19 s |
+| clkgen | phases and strobe, loaded by the switches and comparators | nonoverlap, early_lead | 24 s |
+| switches | on-resistance over the passed level | switch_time_constant | 39 s |
+| model | block benches (capacitors, OTA transfer, loop, noise, comparators, the strobe's kick) at the corner, the transistors' converged residue transfer, then the model's 4096-point tone | sndr, sndr_stretch, model_match | 542 to 648 s |
+| model_mismatch | block benches of one mismatch sample with the kick bench, then the model's DNL by bisection, 40 samples at tt | dnl, missing_codes | 145 to 213 s a sample |
+| logic_bench | four columns on one calibrator in Icarus against the model's vectors, one run | logic_bench | 6 s |
+| logic_reset | reset of the sequencer and the calibrator in Icarus, bit by bit, one run | logic_reset | 2 s |
+| logic_flow | the stock OpenROAD flow on swecyc_sequencer (sky130hd, slow and fast corners), one run | flow_route, the four slacks, sequencer_area | 515 s |
+| calibrator_flow | the same flow on swecyc_calibrator for four columns, one run | calibrator_route and its four slacks | 2,034 s |
 
 The planted faults rerun their rows: fault_circuit (early_lead, clkgen at
 each corner), fault_circuit_model (sndr, model at each corner), fault_logic
 (logic_bench), and in `signoff/core.toml` the layout fault (LVS).
 
-The whole `.ci/run` in a fresh clone on 2026-12-21 had taken 95 minutes of
-wall time on 8 cores and about 540 minutes of one thread (user plus sys of its
-process tree, read from /proc while its last planted faults still ran) when
-this was written, against the 200-minute budget, which it misses; it stands in
-`signoff/pending` as `ci_cpu_time`. Convert alone took 153 minutes of it (five
-corners of 260 us at trtol 1, 1,667 to 1,938 s each with eight runs at once),
-and model_mismatch, whose kick bench runs in each of its 40 samples, most of
-the rest.
+The whole `.ci/run` in a fresh clone on 2026-12-22, with an empty HOME, took
+102 minutes of wall time on 8 cores and 494 minutes of one thread (user plus
+sys of its process tree, read by `time`), against the 200-minute budget,
+which it misses; it stands in `signoff/pending` as `ci_cpu_time`. Convert at
+five corners, calibrate in three samples, the model at five corners twice
+(its planted fault reruns it) and model_mismatch in 40 samples take most of
+it. The calibrator's flow, 34 minutes of one thread, sets the wall time.
 
 ## Use
 
@@ -170,7 +167,7 @@ the calibrator's bit-true twin finds over the forced trits.
 prints SNDR, SFDR and ENOB and draws the spectrum into `build/`. `make power
 CORNER=tt` gives the power by block, outside CI, and `make flow` runs the
 stock OpenROAD flow on the sequencer and on the calibrator into `build/flow`
-(about 23 minutes of one thread). `make datasheet-plots` redraws
+(about 42 minutes of one thread). `make datasheet-plots` redraws
 the datasheet's curves from the last `make test`.
 `signoff sim signoff/swecyc.toml BENCH --corner CORNER` runs one bench at one
 corner. `make layout lvs pex` draws the core in Magic, matches it against its
