@@ -179,24 +179,16 @@ def test_chord_gain_of_finite_gain():
     assert expected < 2 * (1 - 2e-3)
 
 
-def test_chord_gain_sees_the_capacitor_ratio():
-    # Cs 1 % over Cf: G = 1 + Cs / Cf, both orders of the pair
+# G = 1 + Cs / Cf, both orders of the pair: Cs 1 % over Cf, and three units
+# against one, as a plan with Cf units drawn as Cs
+@pytest.mark.parametrize("ratio,low,high", [(1.01, 0.25, 0.6), (3.0, 0.05, 0.16)])
+def test_chord_gain_sees_the_capacitor_ratio(ratio, low, high):
     blocks = model.ideal_blocks()
-    blocks.cs *= 1.01
+    blocks.cs *= ratio
     blocks.x_total = blocks.cs + blocks.cf
     converter = model.Converter(blocks, noise=False)
-    assert model.chord_gain(converter, 0.25, 0.6) == pytest.approx(2.01, rel=1e-6)
-    assert model.chord_gain(converter, 0.6, 0.25) == pytest.approx(2.01, rel=1e-6)
-
-
-def test_chord_gain_of_a_gain_of_four():
-    # Cs three units against one of Cf, as a plan with Cf units drawn as Cs
-    blocks = model.ideal_blocks()
-    blocks.cs *= 3
-    blocks.x_total = blocks.cs + blocks.cf
-    converter = model.Converter(blocks, noise=False)
-    assert model.chord_gain(converter, 0.05, 0.16) == pytest.approx(4.0, rel=1e-6)
-    assert model.chord_gain(converter, 0.16, 0.05) == pytest.approx(4.0, rel=1e-6)
+    assert model.chord_gain(converter, low, high) == pytest.approx(1 + ratio, rel=1e-6)
+    assert model.chord_gain(converter, high, low) == pytest.approx(1 + ratio, rel=1e-6)
 
 
 @pytest.mark.parametrize("pair", [(-0.3, 0.3), (0.25, 0.3), (float("nan"), 0.4)])
