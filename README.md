@@ -151,6 +151,10 @@ which it misses; it stands in `signoff/pending` as `ci_cpu_time`. Convert at
 five corners, calibrate in three samples, the model at five corners twice
 (its planted fault reruns it) and model_mismatch in 40 samples take most of
 it. The calibrator's flow, 34 minutes of one thread, sets the wall time.
+The load inflates CPU time: the kick bench alone took 79 s, two at once 79
+and 90 s, and eight at once 124 to 133 s (2026-12-22), so on a two-core
+machine the run would take roughly two thirds of its 494 minutes, still over
+the budget; that is an estimate, not a run.
 
 ## Use
 
