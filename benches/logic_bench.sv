@@ -273,16 +273,18 @@ module logic_column #(
   task automatic check_calibration();
     int from;
     int waited;
+    int since_from;
     string queued_text = "";
     logic_bench.calibrations_checked++;
     logic_bench.checks++;
     from = (logic_bench.last_release > last_forced_clock) ? logic_bench.last_release : last_forced_clock;
     waited = logic_bench.clocks - last_forced_clock;
+    since_from = logic_bench.clocks - from;
     if (forced_trits.size() != 0 || frame_forced && frame_open || last_forced_clock < 0)
       fail($sformatf("cal_done with %0d forced conversions still to run", forced_trits.size()));
-    else if (logic_bench.clocks - from > DONE_CLOCKS)
+    else if (since_from > DONE_CLOCKS)
       fail($sformatf("cal_done %0d clocks after the last forced trit or the calibrator's release, at most %0d",
-                     logic_bench.clocks - from, DONE_CLOCKS));
+                     since_from, DONE_CLOCKS));
     if (sequencer.streaming)
       logic_bench.live_deltas++;
     else
@@ -293,8 +295,9 @@ module logic_column #(
         logic_bench.longest_alone = waited;
     end else begin
       logic_bench.queued++;
-      if (logic_bench.clocks - from > logic_bench.longest_queued)
-        logic_bench.longest_queued = logic_bench.clocks - from;
+      if (since_from > logic_bench.longest_queued)
+        logic_bench.longest_queued = since_from;
+      queued_text = $sformatf(" (queued, %0d after the release)", since_from);
     end
 
     // round robin: no other column served twice while this one waited
@@ -313,8 +316,6 @@ module logic_column #(
     expect_value("ring x^13", sequencer.thirteenth, expected_weights[RING_WEIGHTS]);
     for (int k = 1; k <= RING_WEIGHTS; k++)
       ring_weights[k] = expected_weights[k];
-    if (from != last_forced_clock)
-      queued_text = $sformatf(" (queued, %0d after the release)", logic_bench.clocks - from);
     $display("%0s, column %0d, clock %0d: radix %0d, cal_error %0d, cal_done %0d clocks after the last forced trit%0s",
              logic_bench.case_name, COLUMN, logic_bench.clocks, radix, cal_error, waited, queued_text);
   endtask
