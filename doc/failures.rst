@@ -535,3 +535,24 @@ same to 3 uV at ten levels, 77 uV apart at one) and up to 0.83 mV from a
 run at trtol 1: ngspice keeps the tolerance that the transient started
 with. Not taken.
 Shown by a scratch kick bench at tt, 2026-12-22.
+
+Logic bench cases outran by the faster search
+---------------------------------------------
+
+With three multiply-adds a clock in the calibrator, the logic bench failed 27
+checks in its case of repeated cal_start pulses: the third pulse, 150 clocks
+after the second, now came after ``cal_done`` and began a calibration that the
+model's vectors did not hold. The wait, pulse and reset counts of six cases
+were shortened so that each case lands in the phase its name gives (20 clocks
+for that pulse; the resets in the search and in the weights); no vector value
+changed. Shown by ``benches/logic_bench.sh`` on 2026-12-22, then 0 of 61,260
+checks failed.
+
+Convert at a 20 ns step limit
+-----------------------------
+
+To save CPU, convert at tt was run once with a 20 ns step limit at trtol 1:
+45 % less CPU (1,232 s against 2,253 s), but the calibrated x moved by 2.1e-4
+(0.498589 against 0.498383) and the line fit by 0.15 LSB, against the radix
+rows' tenth of 2e-5. Not taken; the deck keeps 5 ns. Shown by a scratch
+convert run of 2026-12-22.
