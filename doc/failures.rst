@@ -542,8 +542,8 @@ Logic bench cases outran by the faster search
 With three multiply-adds a clock in the calibrator, the logic bench failed 27
 checks in its case of repeated cal_start pulses: the third pulse, 150 clocks
 after the second, now came after ``cal_done`` and began a calibration that the
-model's vectors did not hold. The wait, pulse and reset counts of six cases
-were shortened so that each case lands in the phase its name gives (20 clocks
+model's vectors did not hold. Six wait, pulse and reset counts were
+shortened so that each case lands in the phase its name gives (20 clocks
 for that pulse; the resets in the search and in the weights); no vector value
 changed. Shown by ``benches/logic_bench.sh`` on 2026-12-22, then 0 of 61,260
 checks failed.
