@@ -27,44 +27,8 @@ module swecyc_logic (
   logic        weight_error;
   logic        take;
 
-  swecyc_sequencer sequencer (
-    .clk(clk),
-    .rst_n(rst_n),
-    .cal_start(cal_start),
-    .cal_pairs(cal_pairs),
-    .dp(dp),
-    .dn(dn),
-    .load(load),
-    .\force (\force ),
-    .force_up(force_up),
-    .code(code),
-    .code_valid(code_valid),
-    .radix(radix),
-    .cal_done(cal_done),
-    .cal_error(cal_error),
-    .request(request),
-    .pairs(pairs),
-    .delta_valid(delta_valid),
-    .delta(delta),
-    .select(select),
-    .ready(ready),
-    .weight(weight),
-    .weight_error(weight_error),
-    .take(take)
-  );
+  swecyc_sequencer sequencer (.*);
 
-  swecyc_calibrator #(.COLUMNS(1)) calibrator (
-    .clk(clk),
-    .rst_n(rst_n),
-    .request(request),
-    .pairs(pairs),
-    .delta_valid(delta_valid),
-    .delta(delta),
-    .select(select),
-    .ready(ready),
-    .weight(weight),
-    .weight_error(weight_error),
-    .take(take)
-  );
+  swecyc_calibrator #(.COLUMNS(1)) calibrator (.*);
 
 endmodule
