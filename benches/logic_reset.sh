@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
-# usage: logic_reset.sh [SEQUENCER [CALIBRATOR]], run in $SIGNOFF_DIR or a temporary folder
+# usage: logic_reset.sh [SEQUENCER [CALIBRATOR [LOGIC]]], run in $SIGNOFF_DIR or a temporary folder
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 sequencer=$(realpath -e "${1:-$root/rtl/swecyc_sequencer.sv}")
 calibrator=$(realpath -e "${2:-$root/rtl/swecyc_calibrator.sv}")
+logic=$(realpath -e "${3:-$root/rtl/swecyc_logic.sv}")
 bench=$root/benches/logic_reset.sv
 
 if [[ -n "${SIGNOFF_DIR:-}" ]]; then
@@ -15,7 +16,7 @@ else
   trap 'rm -rf "$run"' EXIT
 fi
 
-iverilog -g2012 -s logic_reset -o "$run/logic_reset.vvp" "$bench" "$sequencer" "$calibrator"
+iverilog -g2012 -s logic_reset -o "$run/logic_reset.vvp" "$bench" "$logic" "$sequencer" "$calibrator"
 vvp -n "$run/logic_reset.vvp" > "$run/logic_reset.log"
 cat "$run/logic_reset.log"
 

@@ -21,55 +21,8 @@ module logic_reset;
   logic [17:0] radix;
   logic        cal_done;
   logic        cal_error;
-  logic        request;
-  logic [3:0]  pairs;
-  logic [5:0]  delta;
-  logic        delta_valid;
-  logic        select;
-  logic        ready;
-  logic [17:0] weight;
-  logic        weight_error;
-  logic        take;
 
-  swecyc_sequencer sequencer (
-    .clk(clk),
-    .rst_n(rst_n),
-    .cal_start(cal_start),
-    .cal_pairs(cal_pairs),
-    .dp(dp),
-    .dn(dn),
-    .load(load),
-    .\force (\force ),
-    .force_up(force_up),
-    .code(code),
-    .code_valid(code_valid),
-    .radix(radix),
-    .cal_done(cal_done),
-    .cal_error(cal_error),
-    .request(request),
-    .pairs(pairs),
-    .delta_valid(delta_valid),
-    .delta(delta),
-    .select(select),
-    .ready(ready),
-    .weight(weight),
-    .weight_error(weight_error),
-    .take(take)
-  );
-
-  swecyc_calibrator #(.COLUMNS(1)) calibrator (
-    .clk(clk),
-    .rst_n(rst_n),
-    .request(request),
-    .pairs(pairs),
-    .delta_valid(delta_valid),
-    .delta(delta),
-    .select(select),
-    .ready(ready),
-    .weight(weight),
-    .weight_error(weight_error),
-    .take(take)
-  );
+  swecyc_logic column (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -104,15 +57,15 @@ module logic_reset;
     check_port(14, 18, radix);
     check_port(32, 1, cal_done);
     check_port(33, 1, cal_error);
-    check_port(34, 1, request);
-    check_port(35, 4, pairs);
-    check_port(39, 1, delta_valid);
-    check_port(40, 6, delta);
-    check_port(46, 1, take);
-    check_port(47, 1, select);
-    check_port(48, 1, ready);
-    check_port(49, 18, weight);
-    check_port(67, 1, weight_error);
+    check_port(34, 1, column.request);
+    check_port(35, 4, column.pairs);
+    check_port(39, 1, column.delta_valid);
+    check_port(40, 6, column.delta);
+    check_port(46, 1, column.take);
+    check_port(47, 1, column.select);
+    check_port(48, 1, column.ready);
+    check_port(49, 18, column.weight);
+    check_port(67, 1, column.weight_error);
   endtask
 
   int unknown_outputs;

@@ -9,15 +9,16 @@ ROOT = Path(__file__).resolve().parents[1]
 RUNNER = ROOT / "benches" / "logic_reset.sh"
 SEQUENCER = ROOT / "rtl" / "swecyc_sequencer.sv"
 CALIBRATOR = ROOT / "rtl" / "swecyc_calibrator.sv"
+LOGIC = ROOT / "rtl" / "swecyc_logic.sv"
 RADIX_RESET = "      radix <= 18'd131072;\n"
 WEIGHT_RESET = "      weight <= rounded(X_HALF);\n"
 # a temporary folder of its own, never a signoff run folder
 ENVIRONMENT = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
 
 
-def run_reset_test(sequencer, folder, calibrator=CALIBRATOR):
-    return subprocess.run(["bash", str(RUNNER), str(sequencer), str(calibrator)], cwd=folder, capture_output=True,
-                          text=True, env=ENVIRONMENT, timeout=120)
+def run_reset_test(sequencer, folder, calibrator=CALIBRATOR, logic=LOGIC):
+    return subprocess.run(["bash", str(RUNNER), str(sequencer), str(calibrator), str(logic)], cwd=folder,
+                          capture_output=True, text=True, env=ENVIRONMENT, timeout=120)
 
 
 def figure(result, name):
@@ -68,6 +69,12 @@ def test_missing_sequencer_fails(tmp_path):
     assert "unknown_outputs" not in result.stdout
 
 
+def test_missing_logic_fails(tmp_path):
+    result = run_reset_test(SEQUENCER, tmp_path, logic=tmp_path / "absent.sv")
+    assert result.returncode != 0
+    assert "unknown_outputs" not in result.stdout
+
+
 def test_sequencer_that_does_not_compile_fails(tmp_path):
     broken = tmp_path / "swecyc_sequencer.sv"
     text = SEQUENCER.read_text()
@@ -86,9 +93,8 @@ def test_bench_without_checks_fails(tmp_path, printed):
     copy.mkdir()
     (copy / "logic_reset.sv").write_text(bench.replace(count, printed))
     (copy / "logic_reset.sh").write_text(RUNNER.read_text())
-    result = subprocess.run(["bash", str(copy / "logic_reset.sh"), str(SEQUENCER), str(CALIBRATOR)], cwd=tmp_path,
-                            capture_output=True, text=True, env=ENVIRONMENT,
-                            timeout=120)
+    result = subprocess.run(["bash", str(copy / "logic_reset.sh"), str(SEQUENCER), str(CALIBRATOR), str(LOGIC)],
+                            cwd=tmp_path, capture_output=True, text=True, env=ENVIRONMENT, timeout=120)
     assert result.returncode != 0
 
 
