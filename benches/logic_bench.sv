@@ -44,31 +44,7 @@ module logic_column #(
   logic        cal_done;
   logic        cal_error;
 
-  swecyc_sequencer sequencer (
-    .clk(clk),
-    .rst_n(rst_n),
-    .cal_start(cal_start),
-    .cal_pairs(cal_pairs),
-    .dp(dp),
-    .dn(dn),
-    .load(load),
-    .\force (forcing),
-    .force_up(force_up),
-    .code(code),
-    .code_valid(code_valid),
-    .radix(radix),
-    .cal_done(cal_done),
-    .cal_error(cal_error),
-    .request(request),
-    .pairs(pairs),
-    .delta_valid(delta_valid),
-    .delta(delta),
-    .select(select),
-    .ready(ready),
-    .weight(weight),
-    .weight_error(weight_error),
-    .take(take)
-  );
+  swecyc_sequencer sequencer (.*, .\force (forcing));
 
   task automatic fail(input string message);
     logic_bench.failures++;
@@ -751,19 +727,7 @@ module logic_bench;
   logic                 weight_error;
   logic [COLUMNS-1:0]   take;
 
-  swecyc_calibrator #(.COLUMNS(COLUMNS)) calibrator (
-    .clk(clk),
-    .rst_n(rst_n),
-    .request(request),
-    .pairs(pairs),
-    .delta_valid(delta_valid),
-    .delta(delta),
-    .select(select),
-    .ready(ready),
-    .weight(weight),
-    .weight_error(weight_error),
-    .take(take)
-  );
+  swecyc_calibrator #(.COLUMNS(COLUMNS)) calibrator (.*);
 
   for (genvar column = 0; column < COLUMNS; column++) begin : columns
     logic_column #(.COLUMN(column), .COLUMNS(COLUMNS)) slice (
