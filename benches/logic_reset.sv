@@ -57,6 +57,7 @@ module logic_reset;
     check_port(14, 18, radix);
     check_port(32, 1, cal_done);
     check_port(33, 1, cal_error);
+    // calibrator port, inside swecyc_logic
     check_port(34, 1, column.request);
     check_port(35, 4, column.pairs);
     check_port(39, 1, column.delta_valid);
