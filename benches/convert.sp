@@ -11,13 +11,12 @@ calibration with eight DC conversions during the radix search, on transistors
 vstart start_source 0 pwl(0 0 'lead + 20.5 * period' 0 'lead + 20.5 * period + edge' {vdd})
 xrstart start_source cal_start sky130_fd_pr__res_generic_po w=0.5 l=10
 
-* ten levels (frames at edges 69 to 177), the radix search ending during them, then
-* two with the calibrated weights (edges 189 and 201), whose sequencer codes are checked
-* against the codes rebuilt from their trits. Each level starts six clocks before its
-* frame's load and ends six after.
+* ten levels (frames at edges 69 to 177), the radix search ending during them; the
+* frames from edge 141 on give codes rebuilt with the calibrated weights, which are
+* checked against the codes rebuilt from their trits. Each level starts six clocks
+* before its frame's load and ends six after.
 .param change = {lead + 64 * period}
 .param step = {12 * period}
-.param checked = {change + 10 * step}
 vinput input_source 0 pwl(0 0.175 change 0.175 'change + edge' -0.6125
 + 'change + step' -0.6125 'change + step + edge' -0.4375
 + 'change + 2 * step' -0.4375 'change + 2 * step + edge' -0.2625
@@ -27,15 +26,13 @@ vinput input_source 0 pwl(0 0.175 change 0.175 'change + edge' -0.6125
 + 'change + 6 * step' 0.2625 'change + 6 * step + edge' 0.4375
 + 'change + 7 * step' 0.4375 'change + 7 * step + edge' 0.6125
 + 'change + 8 * step' 0.6125 'change + 8 * step + edge' 0.70
-+ 'change + 9 * step' 0.70 'change + 9 * step + edge' 0
-+ checked 0 'checked + edge' -0.35
-+ 'checked + step' -0.35 'checked + step + edge' 0.35)
++ 'change + 9 * step' 0.70 'change + 9 * step + edge' 0)
 
 .control
 set num_threads=1
 shell ln -sf "$ROOT/build/rtl/swecyc_logic.vvp" swecyc_logic.vvp
 save v(vdd) v(xdut.outp) v(xdut.outn) v(dp) v(dn) v(force) v(force_up) i(vvdd) i(vvrefp) i(vvcm) i(vvrefn)
-tran 1n 180.1u 0 5n
+tran 1n 160.1u 0 5n
 let period = 833.333e-9
 let lead = 50e-9
 let half = period / 2
@@ -88,7 +85,7 @@ echo "dp2_up $&dp2_up" >> convert.record
 echo "dn2_up $&dn2_up" >> convert.record
 
 * level windows, clock edges 64 + 12 (k - 1) to 76 + 12 (k - 1)
-let levels = vector(12)
+let levels = vector(10)
 let levels[0] = -0.6125
 let levels[1] = -0.4375
 let levels[2] = -0.2625
@@ -99,10 +96,8 @@ let levels[6] = 0.4375
 let levels[7] = 0.6125
 let levels[8] = 0.70
 let levels[9] = 0
-let levels[10] = -0.35
-let levels[11] = 0.35
 let index = 0
-while index < 12
+while index < 10
   let number = index + 1
   let level_from = lead + (64 + 12 * index) * period + 2n
   let level_to = level_from + 12 * period

@@ -8,9 +8,12 @@ from .records import post
 
 RADIX_BITS = 18
 EIGHT = 8
-# the eight levels, the overload and zero, rebuilt here with the calibrated x;
-# the levels after them the sequencer rebuilds with the calibrated weights
-SEARCH_LEVELS = 10
+# the eight levels, the overload and zero, rebuilt here with the calibrated x; the
+# frames whose codes follow cal_done the sequencer also rebuilds with the calibrated
+# weights, and at least the last three levels' must (the overload, the zero after it
+# and one inside the range)
+LEVELS = 10
+CHECKED_LEVELS = 3
 RADIX_AGREEMENT = 0.0005
 FORCED_LENGTH = 16
 
@@ -84,7 +87,7 @@ def level_frames(signals, levels, after=0.0):
 
 
 def conversions(signals, levels, calibrated):
-    """(input, sequencer code, trits) of each level, from the first frame inside it whose code comes after cal_done.
+    """(level number, sequencer code, trits) of each level whose frame gives its code after cal_done.
 
     The sequencer rebuilds a frame with the calibrated weights when cal_done is high as its code is given,
     which holds for the frame sampled just before cal_done rises.
@@ -92,16 +95,12 @@ def conversions(signals, levels, calibrated):
     valid = vcd.edges(signals["code_valid_d"])
     frame_list = frames(signals)
     results = []
-    for index, start, stop, value in levels:
-        found = None
+    for index, start, stop, _ in levels:
         for sample, trits, last in frame_list:
             codes = [edge for edge in valid if edge >= last]
             if start < sample < stop and codes and codes[0] > calibrated:
-                found = trits, codes[0]
+                results.append((index, vcd.word(signals, "code", 10, codes[0] + 1e-9), trits))
                 break
-        if found is None:
-            raise MeasureError(f"level {index} gives no code after cal_done")
-        results.append((value, vcd.word(signals, "code", 10, found[1] + 1e-9), found[0]))
     return results
 
 
@@ -183,19 +182,24 @@ def figures(record_text, dump_text):
     record, levels, references, held, first = read_record(record_text)
     signals = vcd.read(dump_text)
     calibrated, radix, gain = calibration(record, signals)
-    if len(levels) <= SEARCH_LEVELS:
-        raise MeasureError(f"{len(levels)} levels in the record, {SEARCH_LEVELS} and one checked after calibration needed")
-    search, checked = levels[:SEARCH_LEVELS], levels[SEARCH_LEVELS:]
-    trits = [level_trits for level_trits, _ in level_frames(signals, search)]
+    if len(levels) != LEVELS:
+        raise MeasureError(f"{len(levels)} levels in the record, not {LEVELS}")
+    trits = [level_trits for level_trits, _ in level_frames(signals, levels)]
     codes = [measure.rebuild(level_trits, radix) for level_trits in trits]
     out = {"radix_x": radix, "radix_g": 1 / radix, "residue_g": gain, "radix_twin_difference": radix - twin_radix(signals)}
     for number, (code, level_trits) in enumerate(zip(codes, trits), 1):
         out[f"code{number}"] = code
         out[f"code{number}_x_half"] = measure.rebuild(level_trits, 0.5)
     # the sequencer's own codes, after calibration
-    results = conversions(signals, checked, calibrated)
-    for number, (_, code, _) in enumerate(results, SEARCH_LEVELS + 1):
-        out[f"code{number}"] = code
+    results = conversions(signals, levels, calibrated)
+    last = [index for index, _, _, _ in levels[-CHECKED_LEVELS:]]
+    checked = [index for index, _, _ in results]
+    if any(index not in checked for index in last):
+        raise MeasureError(f"levels {last[0]} to {last[-1]} need codes after cal_done, "
+                           f"{len(checked)} levels have one")
+    for index, code, _ in results:
+        out[f"sequencer_code{index}"] = code
+    out["codes_checked"] = len(results)
     out["code_mismatches"] = sum(code != measure.rebuild(level_trits, radix) for _, code, level_trits in results)
 
     vdd, supply, bias = need(record, "vdd", "supply_current", "bias_current")
@@ -204,8 +208,8 @@ def figures(record_text, dump_text):
     if any(index not in held for index, _, _, _ in levels[:EIGHT]):
         raise MeasureError("record lacks the held input of a level")
     out["held_input_error_mv"] = 1e3 * max(abs(held[index] - value) for index, _, _, value in levels[:EIGHT])
-    inputs = [value for _, _, _, value in search]
-    out.update(radix_figures(radix, search, held, first, trits))
+    inputs = [value for _, _, _, value in levels]
+    out.update(radix_figures(radix, levels, held, first, trits))
     out["inl_x_half_lsb"] = measure.best_fit_deviation(inputs[:EIGHT], [measure.rebuild(level_trits, 0.5) for level_trits in trits[:EIGHT]])
     if abs(radix - 1 / gain) > RADIX_AGREEMENT:
         out["radix_disagreement"] = radix - 1 / gain

@@ -8,7 +8,7 @@ from swecyc.measure import MeasureError
 PERIOD = 1000e-9
 GAIN = 1.99
 STEP = 0.70
-LEVELS = [-0.6125, -0.4375, -0.2625, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0, -0.35, 0.35]
+LEVELS = [-0.6125, -0.4375, -0.2625, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0]
 
 
 def convert_trits(value, count=12, gain=GAIN):
@@ -150,33 +150,47 @@ def test_cal_error_fails():
 
 
 def test_sequencer_code_mismatch_is_counted():
-    result = run(code_shift=3)
-    assert result["code_mismatches"] == len(LEVELS) - convert.SEARCH_LEVELS
-    assert result["code11"] == measure.rebuild(convert_trits(-0.35), RADIX) + 3
+    result = run(code_shift=-3)
+    assert result["codes_checked"] == len(LEVELS)
+    assert result["code_mismatches"] == len(LEVELS)
+    assert result["sequencer_code1"] == measure.rebuild(convert_trits(LEVELS[0]), RADIX) - 3
     assert result["code1"] == measure.rebuild(convert_trits(LEVELS[0]), RADIX)
     assert "inl_lsb" not in result
 
 
-# level 11's frame loads at edge 125, is sampled at 126 and gives its code at 138
+# level 8's frame loads at edge 89, is sampled at 90 and gives its code at 102;
+# level 7's code comes at 90
 def test_frame_sampled_before_cal_done_is_checked_by_its_code():
-    result = run(done_at=127.2)
-    assert result["code11"] == measure.rebuild(convert_trits(-0.35), RADIX)
+    result = run(done_at=100.2, code_shift=-3)
+    assert result["codes_checked"] == 3
+    assert result["sequencer_code8"] == measure.rebuild(convert_trits(LEVELS[7]), RADIX) - 3
+    assert "sequencer_code7" not in result
+    assert result["code_mismatches"] == 3
+
+
+def test_sequencer_codes_after_cal_done_pass():
+    result = run(done_at=100.2)
     assert result["code_mismatches"] == 0
     assert "inl_lsb" in result
 
 
-def test_record_without_checked_level_fails():
-    dump = Dump(RADIX, levels=LEVELS[:10])
-    with pytest.raises(MeasureError, match="checked after calibration"):
-        convert.figures(record(dump.levels), dump.text())
+def test_cal_done_after_level_eight_code_fails():
+    with pytest.raises(MeasureError, match="levels 8 to 10 need codes after cal_done, 2 levels have one"):
+        run(done_at=102.5)
 
 
 def test_sequencer_codes_are_read_after_cal_done():
     dump = Dump(RADIX)
-    late = (5 + 12 * 11 + 1.5) * PERIOD
+    late = (5 + 12 * 10 + 1.5) * PERIOD
     dump.set("cal_done_d", 2 * PERIOD, 0)
     dump.set("cal_done_d", late, 1)
-    with pytest.raises(MeasureError, match="level 11 gives no code after cal_done"):
+    with pytest.raises(MeasureError, match="0 levels have one"):
+        convert.figures(record(dump.levels), dump.text())
+
+
+def test_record_with_other_level_count_fails():
+    dump = Dump(RADIX, levels=LEVELS + [-0.35])
+    with pytest.raises(MeasureError, match="11 levels in the record, not 10"):
         convert.figures(record(dump.levels), dump.text())
 
 
@@ -196,8 +210,8 @@ def test_missing_record_line_fails():
 
 def test_level_without_frame_fails():
     dump = Dump(RADIX)
-    levels = list(dump.levels) + [(13, 1.0, 1.1, 0.1)]
-    with pytest.raises(MeasureError, match="level 13"):
+    levels = list(dump.levels[:-1]) + [(10, 1.0, 1.1, 0.1)]
+    with pytest.raises(MeasureError, match="level 10 holds no frame"):
         convert.figures(record(levels), dump.text())
 
 
@@ -220,7 +234,7 @@ def test_radix_error_needs_first_residues():
 
 
 def test_chord_levels_must_agree_in_first_trit():
-    levels = [-0.6125, -0.4375, -0.1, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0, -0.35, 0.35]
+    levels = [-0.6125, -0.4375, -0.1, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0]
     dump = Dump(RADIX, levels=levels)
     with pytest.raises(MeasureError, match="no level at -0.2625"):
         convert.figures(record(dump.levels), dump.text())

@@ -99,12 +99,14 @@ Rows of the project's own, from the design reviews, in the same run:
 | core_gain | at least 60 dB at the core's ports | 73.3 dB at ff | extracted core (core.toml) | core_gain, each corner |
 
 The convert bench converts its eight levels, an overload and zero while the
-radix is searched, rebuilds their codes from the trits with the calibrated x,
-and checks the sequencer's own codes on two more levels after `cal_done`; it
-prints no line fit when those codes differ from the rebuilt ones or when the
-calibrator's radix differs from its bit-true twin's over the same forced
-trits. It prints the calibrated radix, the codes rebuilt with x = 0.5, and
-`normal_g`, the loop gain of normal conversions from held residues. convert
+radix is searched and rebuilds their codes from the trits with the calibrated
+x. The last four levels give their codes after `cal_done`, so the sequencer
+rebuilds them with the calibrated weights; the bench fails unless the last
+three do, and prints no line fit when those codes differ from the rebuilt
+ones or when the calibrator's radix differs from its bit-true twin's over
+the same forced trits. It prints the calibrated radix, the codes rebuilt
+with x = 0.5, and `normal_g`, the loop gain of normal conversions from held
+residues. convert
 and calibrate run at a truncation tolerance of 1, settle with gear
 integration, and the model's transfer, comparator and kick decks at their own
 settings, each chosen by a convergence run (design review, Convergence). On
@@ -124,7 +126,7 @@ four to nine runs at once. CPU time grows with the load of the machine.
 
 | Bench | What it runs | Rows | CPU a run |
 |---|---|---|---|
-| convert | swecyc_adc with the column logic (one sequencer, one calibrator) in d_cosim: calibration, twelve DC levels, power; 180 us at trtol 1 | dc_linearity_typical, dc_linearity, power, radix_error, zero_after_overload | 1,307 s |
+| convert | swecyc_adc with the column logic (one sequencer, one calibrator) in d_cosim: calibration, ten DC levels, power; 160 us at trtol 1 | dc_linearity_typical, dc_linearity, power, radix_error, zero_after_overload | 1,307 s |
 | calibrate | the forced pair and five levels, three mismatch samples at tt; 110 us at trtol 1, the radix from the calibrator's twin over the forced trits | radix_error_mismatch | about 990 s a sample |
 | settle | full-scale, d = 0 and near-zero residue steps in amplify and hold, gear integration | residue_settling | 186 s |
 | loop | loop gain in amplify, hold and common mode (Middlebrook) | pm_amplify, pm_hold, pm_common_mode | 76 s |
@@ -134,7 +136,7 @@ four to nine runs at once. CPU time grows with the load of the machine.
 | clkgen | phases and strobe, loaded by the switches and comparators | nonoverlap, early_lead | 24 s |
 | switches | on-resistance over the passed level | switch_time_constant | 39 s |
 | model | block benches (capacitors, OTA transfer, loop, noise, comparators, the strobe's kick) at the corner, the transistors' converged residue transfer, then the model's 4096-point tone | sndr, sndr_stretch, model_match | 542 to 648 s |
-| model_mismatch | block benches of one mismatch sample with the kick bench, then the model's DNL by bisection, 40 samples at tt | dnl, missing_codes | 145 to 213 s a sample |
+| model_mismatch | block benches of one mismatch sample with the kick bench (5 warm-up cycles at tt), then the model's DNL by bisection, 40 samples at tt | dnl, missing_codes | 145 to 213 s a sample |
 | logic_bench | four columns on one calibrator in Icarus against the model's vectors, one run | logic_bench | 6 s |
 | logic_reset | reset of the sequencer and the calibrator in Icarus, bit by bit, one run | logic_reset | 2 s |
 | logic_flow | the stock OpenROAD flow on swecyc_sequencer (sky130hd, slow and fast corners), one run | flow_route, the four slacks, sequencer_area | 515 s |
