@@ -17,10 +17,13 @@ xrload load_source load sky130_fd_pr__res_generic_po w=0.5 l=10
 xrforce force 0 sky130_fd_pr__res_generic_po w=0.5 l=10
 xrforce_up force_up 0 sky130_fd_pr__res_generic_po w=0.5 l=10
 
-* cycles 0 to 10 warm up at zero, as the output common mode settles from the supply
-* ramp in about 9 us at ss (1.2 us time constant; the comparators decide on it);
-* cycle 11 + k holds level k, which changes 200 ns before the p2 that loads it
-.param change = {lead + 11 * period - 200n}
+* the first warmup cycles hold zero, as the output common mode settles from the supply
+* ramp in about 9 us at ss (1.2 us time constant; the comparators decide on it); the
+* model bench sets 5 at tt (design review, Convergence). Cycle warmup + k holds level
+* k, which changes 200 ns before the p2 that loads it
+.param warmup = 11
+.csparam warmup_cycles = {warmup}
+.param change = {lead + warmup * period - 200n}
 vinput input_source 0 pwl(0 0 change 0 'change + edge' 0
 + 'change + period' 0 'change + period + edge' -0.10
 + 'change + 2 * period' -0.10 'change + 2 * period + edge' 0.10
@@ -49,16 +52,19 @@ set record = kick.record
 * tolerance from a convergence run: at the default trtol of 7 the steps read up to
 * 0.78 mV off the converged ones at ff_cold
 option trtol=1
+* KLU solves the same matrices as the default solver in about a fifth less CPU
+option klu
 save v(xdut.outp) v(xdut.outn) v(xdut.amp_inp) v(xdut.amp_inn) v(xdut.p1) v(dp) v(dn) v(vdd)
-tran 0.5n 18.1u 0 5n
-let output = v(xdut.outp) - v(xdut.outn)
-let input = v(xdut.amp_inp) - v(xdut.amp_inn)
 let period = 833.333e-9
 let lead = 50e-9
+let stop = lead + (warmup_cycles + 10) * period + 550n
+tran 0.5n $&stop 0 5n
+let output = v(xdut.outp) - v(xdut.outn)
+let input = v(xdut.amp_inp) - v(xdut.amp_inn)
 echo "kick_levels 11" > $record
 let level = 0
 while level < 11
-  let cycle_start = lead + (level + 11) * period
+  let cycle_start = lead + (level + warmup_cycles) * period
   meas tran p1_fall when v(xdut.p1)=0.9 fall=1 td=$&cycle_start
   let decided_at = p1_fall + 30n
   let before_at = p1_fall - 8n

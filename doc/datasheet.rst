@@ -373,7 +373,8 @@ corner:
      - 0.004 mV (ss_hot)
 
 The transfer and kick benches warm up for about 10 us, until the output common
-mode has settled from the supply ramp.
+mode has settled from the supply ramp; at tt, where it settles sooner, the
+kick bench warms up for 5 cycles (4.2 us).
 
 Noise is an estimate: ngspice's devices are silent in transient, so the model
 adds the kT/C of each sampling (2 kT C_node / C_fb^2 at the output) and the

@@ -21,6 +21,10 @@ CONVERTER_DECKS = ("model_kick",)
 ADC = ROOT / "spice" / "swecyc_adc.spice"
 REFERENCES = ROOT / "benches" / "references.spice"
 KICK_LEVELS = 11
+# warm-up cycles of the kick bench: the output common mode settles within 5 cycles at
+# tt, where 20 cycles moved the steps by 0.010 mV at most (design review, Convergence)
+KICK_WARMUP = 11
+KICK_WARMUP_TYPICAL = 5
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 TIMEOUT_S = 600
 TRANSFER_POINTS = 37
@@ -272,18 +276,32 @@ def load_parameters(path):
     return check_parameters(parameters)
 
 
-def converter_deck(bench, header, netlist):
-    """A bench of swecyc_adc with the run's models and cells, and the converter's own SPICE levels."""
+def converter_deck(bench, header, netlist, parameters=None):
+    """A bench of swecyc_adc with the run's models and cells, and the converter's own SPICE levels.
+
+    parameters sets the bench's own .param lines, each of which must be there."""
     lines = bench.read_text().splitlines()
     adc = [line for line in ADC.read_text().splitlines() if not line.lower().startswith(".include")]
     deck = [lines[0], f".include {header}", f".include {netlist}", *adc]
+    unset = dict(parameters or {})
     for line in lines[1:]:
         if line.lower().startswith(".include spice/swecyc_adc.spice"):
             continue
         if line.lower().startswith(".include benches/references.spice"):
             line = f".include {REFERENCES}"
+        words = line.split()
+        if len(words) == 4 and words[0] == ".param" and words[2] == "=" and words[1] in unset:
+            line = f".param {words[1]} = {unset.pop(words[1])}"
         deck.append(line)
+    if unset:
+        raise MeasureError(f"{bench.name} has no .param line for " + ", ".join(sorted(unset)))
     return "\n".join(deck) + "\n"
+
+
+def kick_warmup(header_text):
+    """Warm-up cycles of the kick bench at the header's corner."""
+    corner = read_header(header_text)[0]
+    return KICK_WARMUP_TYPICAL if corner.split("_")[0] == "tt" else KICK_WARMUP
 
 
 def write_deck(directory, name, header, netlist):
@@ -296,7 +314,7 @@ def write_deck(directory, name, header, netlist):
     bench = ROOT / "benches" / f"{name}.sp"
     deck = directory / f"{name}.sp"
     if name in CONVERTER_DECKS:
-        deck.write_text(converter_deck(bench, header, netlist))
+        deck.write_text(converter_deck(bench, header, netlist, {"warmup": kick_warmup(header.read_text())}))
     else:
         title, _, body = bench.read_text().partition("\n")
         deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")

@@ -254,3 +254,33 @@ def test_kick_level_off_the_others_fails():
         parameters(replaced(("kick_before_4 1.85444E-05", "kick_before_4 0.00071854")))
     with pytest.raises(MeasureError, match="input offset"):
         parameters(shifted_offset(good_text(), 6e-3, ("kick_before_", "kick_carried_")))
+
+
+def test_kick_deck_takes_its_warmup(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    text = blocks.converter_deck(blocks.ROOT / "benches" / "model_kick.sp", header, netlist, {"warmup": 5})
+    assert ".param warmup = 5" in text.splitlines()
+    assert ".param warmup = 11" not in text
+    assert f".include {header}" in text
+
+
+def test_deck_without_the_parameter_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no .param line for settle_cycles"):
+        blocks.converter_deck(blocks.ROOT / "benches" / "model_kick.sp", tmp_path / "h", tmp_path / "c",
+                              {"settle_cycles": 5})
+
+
+@pytest.mark.parametrize("header, cycles", [
+    (HEADER, 5),
+    ("* tt\n.temp 27\n.param vdd=1.8\n", 5),
+    ("* ss\n.temp 27\n.param vdd=1.62\n", 11),
+    ("* ss_hot\n.temp 85\n.param vdd=1.62\n", 11),
+    ("* ff_cold\n.temp -20\n.param vdd=1.98\n", 11),
+])
+def test_kick_warmup_by_corner(header, cycles):
+    assert blocks.kick_warmup(header) == cycles
+
+
+def test_kick_warmup_needs_a_corner():
+    with pytest.raises(MeasureError, match="corner title"):
+        blocks.kick_warmup(".temp 27\n.param vdd=1.8\n")
