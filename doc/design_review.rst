@@ -750,6 +750,21 @@ the sign-off run.
      - moderate
      - The model's chord gain has no radix window.
      - fault_circuit_model; a model test at G = 4.
+   * - 41
+     - The DNL of one mismatch sample moves by up to 0.11 LSB (sample 7,
+       0.252 to 0.141 LSB) when a block parameter moves as little as the
+       kick's 0.05 mV. With kT/C noise on, the model's calibration follows
+       another sequence of noise draws once one decision changes, and the
+       calibrated x moves by about 2e-5, which the DNL follows. With noise
+       off the same change moves the DNL by at most 0.043 LSB.
+     - minor
+     - None in the circuit: the row takes the worst of the 40 samples,
+       0.30 LSB against 0.5, which moved by 0.004 LSB. A single sample's
+       DNL with noise on is not used to judge a setting; the kick's
+       warm-up was judged on K and on the DNL with noise off.
+     - Scratch model runs of 2026-12-22 over the 40 parameter sets of the
+       fresh-clone CI run, with the kick of the CI run and of a 5-cycle
+       warm-up.
 
 Convergence
 -----------
@@ -760,7 +775,11 @@ abstol 1e-14, vntol 1e-7, chgtol 1e-17 and half the bench's step limit. Its
 setting is the cheapest found whose figure moves by less than a tenth of its
 limit against that run. CPU times are of one thread with 9 to 15 other
 simulations on the 8 cores, so they compare with each other and not with the
-README's.
+README's. The kick bench and offset solve their matrices with KLU, which
+moved the kick steps by at most 0.009 mV at tt and the offset of samples 1
+and 2 by at most 0.0002 LSB, for 14 and 19 % less CPU (80 s
+against 93 s and 42 s against 51 s, run side by side). The other benches keep
+the default solver, under which they ran as fast or faster (Design failures).
 
 .. list-table::
    :header-rows: 1
@@ -820,9 +839,13 @@ README's.
      - about 360 to 420 s, 719 to 959 s
    * - model kick
      - the kick step K, through r(1), 0.15 mV
-     - trapezoidal, trtol 1
+     - trapezoidal, trtol 1; 11 warm-up cycles, 5 at tt
      - Moved K by at most 0.067 mV (tt; ss 0.023, ss_hot 0.032, ff
-       0.014, ff_cold 0.034 mV). At trtol 7, 0.98 mV at ff_cold.
+       0.014, ff_cold 0.034 mV). At trtol 7, 0.98 mV at ff_cold. At tt, 5
+       warm-up cycles moved K by at most 0.077 mV against 11 over the 40
+       mismatch samples, and 20 cycles by at most 0.010 mV in samples 32,
+       34, 36 and 37; the DNL with noise off moved by at most 0.043 LSB
+       and the row's worst over the 40 samples from 0.301 to 0.306 LSB.
      - 94 to 137 s at trtol 1, 615 to 1,016 s
    * - model comparators
      - the thresholds of the model

@@ -556,3 +556,30 @@ To save CPU, convert at tt was run once with a 20 ns step limit at trtol 1:
 (0.498589 against 0.498383) and the line fit by 0.15 LSB, against the radix
 rows' tenth of 2e-5. Not taken; the deck keeps 5 ns. Shown by a scratch
 convert run of 2026-12-22.
+
+KLU for every deck aborted the noise analysis and slowed some benches
+---------------------------------------------------------------------
+
+KLU was first set in the configuration's options, which every deck's header
+carries. The model's block bench then stopped in its ``.noise`` analysis
+("noise simulation(s) aborted") in both mismatch samples tried, so the model
+got no parameters. Set in each transient bench instead, KLU saved CPU in
+some and cost it in others, each pair run side by side at tt: the kick bench
+80 s against 93 s and offset 42 s against 51 s, but settle (gear
+integration) 193 s against 75 s, startup 40 s against 32 s, and the first
+25 us of convert, with its d_cosim logic, over 300 s against 140 s; the
+model's transfer 304 s against 311 s. KLU is kept only where it saved over a
+tenth: offset and the model's kick bench. Shown by ``signoff sim signoff/swecyc.toml model_mismatch --corner
+tt --samples 2`` and scratch decks of 2026-12-22.
+
+Kick decks copied out of their run folders drew other mismatch
+--------------------------------------------------------------
+
+Scratch copies of the mismatch samples' kick decks, run to compare warm-up
+lengths, read kick steps 0.5 to 0.8 mV from the CI run's in the same samples
+(samples 32, 34, 36 and 37) although only the solver had changed. The copies
+lacked the run folder's ``.spiceinit`` (``ngbehavior=hsa``), without which
+the kit's mismatch parameters come out differently. With that file beside
+them, at 5 warm-up cycles, the steps came within 0.077 mV of the CI run's over
+all 40 samples. A deck run outside its folder takes its ``.spiceinit`` along.
+Shown by scratch kick decks of 2026-12-22.
