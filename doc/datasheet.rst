@@ -385,7 +385,7 @@ Electrical characteristics
 --------------------------
 
 Every figure is from the sign-off run of ``.ci/run`` in a fresh clone on
-2026-12-22, with convert and calibrate at a truncation tolerance of 1. It
+2026-12-22 (the second that day), with convert and calibrate at a truncation tolerance of 1. It
 ended SIGNOFF OPEN for ``signoff/swecyc.toml``, with only the two radix rows
 of the project's own unmet, and SIGNOFF PASS for the core and the OTA's
 headroom. Each figure is the
@@ -407,19 +407,19 @@ clock generator are schematics with junction areas and estimated wire loads.
      - Bench
    * - SNDR after calibration, 20 kHz at -0.5 dBFS
      - at least 57 dB (stretch 59 dB)
-     - 59.11 dB (SFDR 82.1 dB, ENOB 9.53)
+     - 59.10 dB (SFDR 82.1 dB, ENOB 9.53)
      - ff
      - model, extracted-core parameters
      - model
    * - Model against the transistors' r(1)
      - at most 1.5 mV
-     - 1.04 mV
+     - 1.03 mV
      - ff
      - model and extracted core
      - model
    * - DNL after calibration
      - at most 0.5 LSB
-     - 0.30 LSB
+     - 0.31 LSB
      - sample 30 of 40
      - model
      - model_mismatch

@@ -738,10 +738,19 @@ the sign-off run.
        trtol 7, a tolerance change after the warm-up, convert at a 20 ns
        step limit, which moved x by 2.1e-4). The calibrator's flow at 30 and
        25 % utilization saved 8 % of its CPU for 34 and 60 % more area, and
-       was not taken.
-     - ``ci_cpu_time`` in ``signoff/pending``: 494 minutes of one thread
-       in the fresh-clone run of 2026-12-22 on 8 cores, against about 540
-       minutes, still unfinished, in that of 2026-12-21.
+       was not taken. Then: convert's calibrated codes checked on its last
+       four levels instead of two more (160 us against 180 us); the kick
+       bench's warm-up at tt cut from 11 cycles to 5 (Convergence); KLU in
+       the kick bench and offset, where it saved 14 and 19 %. KLU slowed
+       settle, startup and convert, and a warm-up of 5 cycles holds only at
+       tt (Design failures).
+     - ``ci_cpu_time`` in ``signoff/pending``: 342 minutes of one thread
+       in the second fresh-clone run of 2026-12-22 on 8 cores (78 minutes
+       of wall time), against 494 in the first that day. model_mismatch's
+       40 samples, the model at five corners and again for its fault, and
+       the two flows printed 171 of them; the other 171 are mostly convert
+       at five corners and calibrate in three samples, which locked rows
+       and the design review's rows call for.
    * - 40
      - A capacitor plan far from G = 2 (the planted fault with Cf units
        drawn as Cs, G near 4) made the model bench refuse all figures: the

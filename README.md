@@ -51,12 +51,12 @@ capacitance-only extraction in every bench that uses them. The switches, the
 comparators and the clock generator are schematics with junction areas and
 estimated wire loads, so the sign-off command labels every converter figure
 "on the schematic"; the From column below says what each figure rests on.
-Every figure is from `.ci/run` (`make test`) in a fresh clone on 2026-12-22,
-with convert and calibrate at a truncation tolerance of 1. That run gave
-SIGNOFF PASS for core.toml and headroom.toml and SIGNOFF OPEN for
-swecyc.toml: 33 of its 35 rows passed, the two radix rows failed and stand in
-`signoff/pending`, and its three planted faults were caught. A figure over
-corners is the worst of tt, ss, ss_hot, ff and ff_cold.
+Every figure is from `.ci/run` (`make test`) in a fresh clone on 2026-12-22
+(the second that day), with convert and calibrate at a truncation tolerance
+of 1. That run gave SIGNOFF PASS for core.toml and headroom.toml and SIGNOFF
+OPEN for swecyc.toml: 33 of its 35 rows passed, the two radix rows failed and
+stand in `signoff/pending`, and its three planted faults were caught. A
+figure over corners is the worst of tt, ss, ss_hot, ff and ff_cold.
 
 ![swecyc_core layout](doc/swecyc_core_layout.png)
 
@@ -71,10 +71,10 @@ corners is the worst of tt, ss, ss_hot, ff and ff_cold.
 | pm_common_mode | at least 60 degrees, every corner | 88.9 degrees at ff_cold | extracted core | loop, each corner |
 | startup | at most 20 mV, every corner | 6.8 mV at ff | extracted core | startup, each corner |
 | offset | at most 8 LSB, each of 20 samples | 3.86 LSB (sample 6) | extracted core | offset, tt, 20 mismatch samples |
-| sndr | at least 57 dB, every corner | 59.11 dB at ff | model, extracted-core parameters | model, each corner |
-| sndr_stretch | at least 59 dB (stretch) | 59.11 dB at ff | model | model, each corner |
-| model_match | at most 1.5 mV | 1.04 mV at ff (0.71 tt, 0.76 ss, 0.68 ss_hot, 0.92 ff_cold) | model against extracted core | model, each corner |
-| dnl | at most 0.5 LSB, 40 samples | 0.30 LSB (sample 30) | model | model_mismatch, tt, 40 mismatch samples |
+| sndr | at least 57 dB, every corner | 59.10 dB at ff | model, extracted-core parameters | model, each corner |
+| sndr_stretch | at least 59 dB (stretch) | 59.10 dB at ff | model | model, each corner |
+| model_match | at most 1.5 mV | 1.03 mV at ff (0.72 tt, 0.78 ss, 0.68 ss_hot, 0.92 ff_cold) | model against extracted core | model, each corner |
+| dnl | at most 0.5 LSB, 40 samples | 0.31 LSB (sample 30) | model | model_mismatch, tt, 40 mismatch samples |
 | missing_codes | none, 40 samples | 0 | model | model_mismatch, tt, 40 mismatch samples |
 | logic_bench | no failed check | 0 of 61,260 checks | logic | logic_bench |
 | logic_reset | no unknown output | 0 in 4,624 checks | logic | logic_reset |
@@ -119,44 +119,43 @@ and `signoff/pending`).
 ## Benches
 
 Each bench runs at the five corners unless the table says otherwise. CPU time
-is of one run on one thread at tt: for model, model_mismatch and the two flows
-as the fresh-clone CI run of 2026-12-22 printed it, with up to eight runs
-sharing the 8 cores, and for the others from scratch runs of 2026-12-22 with
-four to nine runs at once. CPU time grows with the load of the machine.
+is of one run on one thread: for model, model_mismatch and the two flows as
+the second fresh-clone CI run of 2026-12-22 printed it, with up to eight runs
+sharing the 8 cores, and for the others at tt from scratch runs of 2026-12-22
+with four to nine runs at once. CPU time grows with the load of the machine.
 
 | Bench | What it runs | Rows | CPU a run |
 |---|---|---|---|
-| convert | swecyc_adc with the column logic (one sequencer, one calibrator) in d_cosim: calibration, ten DC levels, power; 160 us at trtol 1 | dc_linearity_typical, dc_linearity, power, radix_error, zero_after_overload | 1,307 s |
+| convert | swecyc_adc with the column logic (one sequencer, one calibrator) in d_cosim: calibration, ten DC levels, power; 160 us at trtol 1 | dc_linearity_typical, dc_linearity, power, radix_error, zero_after_overload | 1,138 s |
 | calibrate | the forced pair and five levels, three mismatch samples at tt; 110 us at trtol 1, the radix from the calibrator's twin over the forced trits | radix_error_mismatch | about 990 s a sample |
 | settle | full-scale, d = 0 and near-zero residue steps in amplify and hold, gear integration | residue_settling | 186 s |
 | loop | loop gain in amplify, hold and common mode (Middlebrook) | pm_amplify, pm_hold, pm_common_mode | 76 s |
 | startup | supply ramp from 0 V with clocks running | startup | 55 s |
-| offset | zero input loaded, held and amplified, 20 mismatch samples at tt | offset, offset_spread | about 63 s a sample |
+| offset | zero input loaded, held and amplified, 20 mismatch samples at tt, KLU | offset, offset_spread | about 52 s a sample |
 | comparator | both comparators' thresholds and decision time, 20 mismatch samples at tt | comparator_threshold, comparator_decision | 19 s |
 | clkgen | phases and strobe, loaded by the switches and comparators | nonoverlap, early_lead | 24 s |
 | switches | on-resistance over the passed level | switch_time_constant | 39 s |
-| model | block benches (capacitors, OTA transfer, loop, noise, comparators, the strobe's kick) at the corner, the transistors' converged residue transfer, then the model's 4096-point tone | sndr, sndr_stretch, model_match | 542 to 648 s |
-| model_mismatch | block benches of one mismatch sample with the kick bench (5 warm-up cycles at tt), then the model's DNL by bisection, 40 samples at tt | dnl, missing_codes | 145 to 213 s a sample |
+| model | block benches (capacitors, OTA transfer, loop, noise, comparators, the strobe's kick) at the corner, the transistors' converged residue transfer, then the model's 4096-point tone | sndr, sndr_stretch, model_match | 336 to 473 s |
+| model_mismatch | block benches of one mismatch sample with the kick bench (5 warm-up cycles at tt), then the model's DNL by bisection, 40 samples at tt | dnl, missing_codes | 83 to 138 s a sample |
 | logic_bench | four columns on one calibrator in Icarus against the model's vectors, one run | logic_bench | 6 s |
 | logic_reset | reset of the sequencer and the calibrator in Icarus, bit by bit, one run | logic_reset | 2 s |
-| logic_flow | the stock OpenROAD flow on swecyc_sequencer (sky130hd, slow and fast corners), one run | flow_route, the four slacks, sequencer_area | 515 s |
-| calibrator_flow | the same flow on swecyc_calibrator for four columns, one run | calibrator_route and its four slacks | 2,034 s |
+| logic_flow | the stock OpenROAD flow on swecyc_sequencer (sky130hd, slow and fast corners), one run | flow_route, the four slacks, sequencer_area | 377 s |
+| calibrator_flow | the same flow on swecyc_calibrator for four columns, one run | calibrator_route and its four slacks | 1,842 s |
 
 The planted faults rerun their rows: fault_circuit (early_lead, clkgen at
 each corner), fault_circuit_model (sndr, model at each corner), fault_logic
 (logic_bench), and in `signoff/core.toml` the layout fault (LVS).
 
-The whole `.ci/run` in a fresh clone on 2026-12-22, with an empty HOME, took
-102 minutes of wall time on 8 cores and 494 minutes of one thread (user plus
-sys of its process tree, read by `time`), against the 200-minute budget,
-which it misses; it stands in `signoff/pending` as `ci_cpu_time`. Convert at
-five corners, calibrate in three samples, the model at five corners twice
-(its planted fault reruns it) and model_mismatch in 40 samples take most of
-it. The calibrator's flow, 34 minutes of one thread, sets the wall time.
-The load inflates CPU time: the kick bench alone took 79 s, two at once 79
-and 90 s, and eight at once 124 to 133 s (2026-12-22), so on a two-core
-machine the run would take roughly two thirds of its 494 minutes, still over
-the budget; that is an estimate, not a run.
+The whole `.ci/run` in a fresh clone on 2026-12-22 (the second that day),
+with an empty HOME, took 78 minutes of wall time on 8 cores and 342 minutes
+of one thread (user plus sys of its process tree, read by `time`), down from
+494 minutes in the first run that day but still over the 200-minute budget;
+it stands in `signoff/pending` as `ci_cpu_time`. Of it, model_mismatch's 40
+samples printed 75 minutes, the model at five corners and again for its
+planted fault 59, and the two flows 37; the other 171 minutes are mostly
+convert at five corners and calibrate in three samples. The load inflates
+CPU time: the kick bench alone took 79 s, two at once 79 and 90 s, and eight
+at once 124 to 133 s (2026-12-22).
 
 ## Use
 
