@@ -52,7 +52,7 @@ set record = kick.record
 * tolerance from a convergence run: at the default trtol of 7 the steps read up to
 * 0.78 mV off the converged ones at ff_cold
 option trtol=1
-* KLU solves the same matrices as the default solver in about a fifth less CPU
+* KLU solves the same matrices as the default solver in 14 % less CPU here
 option klu
 save v(xdut.outp) v(xdut.outn) v(xdut.amp_inp) v(xdut.amp_inn) v(xdut.p1) v(dp) v(dn) v(vdd)
 let period = 833.333e-9
