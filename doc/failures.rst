@@ -522,8 +522,11 @@ and reltol 1e-4 from the CI run of 2026-12-21. The kick steps moved by 1.1 to
 1.3 mV, and the DNL by 0.002 to 0.26 LSB (sample 3: 0.144 against 0.409
 LSB), over the row's tenth of 0.05 LSB: the errors differ from level to
 level and bend the kick within a trit. Taking the kick out altogether moved
-the DNL of eight samples by at most 0.015 LSB. Not taken; the kick bench
-stays at trtol 1 in every sample. Shown by scratch runs of 2026-12-22.
+the DNL of eight samples by at most 0.015 LSB; over all 40 samples of the
+first fresh-clone run of 2026-12-22, with noise off, it moved one sample's
+DNL by up to 0.146 LSB, and the nominal tt kick in place of each sample's own
+by up to 0.115 LSB. Not taken; the kick bench stays at trtol 1 in every
+sample and runs in each. Shown by scratch runs of 2026-12-22.
 
 Tolerance changed after the warm-up
 -----------------------------------
