@@ -16,8 +16,8 @@ WEIGHT_RESET = "      weight <= rounded(X_HALF);\n"
 ENVIRONMENT = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
 
 
-def run_reset_test(sequencer, folder, calibrator=CALIBRATOR, logic=LOGIC):
-    return subprocess.run(["bash", str(RUNNER), str(sequencer), str(calibrator), str(logic)], cwd=folder,
+def run_reset_test(sequencer, folder, calibrator=CALIBRATOR, logic=LOGIC, runner=RUNNER):
+    return subprocess.run(["bash", str(runner), str(sequencer), str(calibrator), str(logic)], cwd=folder,
                           capture_output=True, text=True, env=ENVIRONMENT, timeout=120)
 
 
@@ -93,8 +93,7 @@ def test_bench_without_checks_fails(tmp_path, printed):
     copy.mkdir()
     (copy / "logic_reset.sv").write_text(bench.replace(count, printed))
     (copy / "logic_reset.sh").write_text(RUNNER.read_text())
-    result = subprocess.run(["bash", str(copy / "logic_reset.sh"), str(SEQUENCER), str(CALIBRATOR), str(LOGIC)],
-                            cwd=tmp_path, capture_output=True, text=True, env=ENVIRONMENT, timeout=120)
+    result = run_reset_test(SEQUENCER, tmp_path, runner=copy / "logic_reset.sh")
     assert result.returncode != 0
 
 
