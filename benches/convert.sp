@@ -11,10 +11,11 @@ calibration with eight DC conversions during the radix search, on transistors
 vstart start_source 0 pwl(0 0 'lead + 20.5 * period' 0 'lead + 20.5 * period + edge' {vdd})
 xrstart start_source cal_start sky130_fd_pr__res_generic_po w=0.5 l=10
 
-* ten levels (frames at edges 69 to 177), the radix search ending during them; the
+* seventeen levels (frames at edges 69 to 261), the radix search ending during them; the
 * frames from edge 141 on give codes rebuilt with the calibrated weights, which are
 * checked against the codes rebuilt from their trits. Each level starts six clocks
-* before its frame's load and ends six after.
+* before its frame's load and ends six after. The last seven convert +0.50 V and
+* -0.50 V before and right after an input beyond full scale, with zero between.
 .param change = {lead + 64 * period}
 .param step = {12 * period}
 vinput input_source 0 pwl(0 0.175 change 0.175 'change + edge' -0.6125
@@ -26,13 +27,20 @@ vinput input_source 0 pwl(0 0.175 change 0.175 'change + edge' -0.6125
 + 'change + 6 * step' 0.2625 'change + 6 * step + edge' 0.4375
 + 'change + 7 * step' 0.4375 'change + 7 * step + edge' 0.6125
 + 'change + 8 * step' 0.6125 'change + 8 * step + edge' 0.70
-+ 'change + 9 * step' 0.70 'change + 9 * step + edge' 0)
++ 'change + 9 * step' 0.70 'change + 9 * step + edge' 0
++ 'change + 10 * step' 0 'change + 10 * step + edge' 0.50
++ 'change + 11 * step' 0.50 'change + 11 * step + edge' 0.95
++ 'change + 12 * step' 0.95 'change + 12 * step + edge' 0.50
++ 'change + 13 * step' 0.50 'change + 13 * step + edge' 0
++ 'change + 14 * step' 0 'change + 14 * step + edge' -0.50
++ 'change + 15 * step' -0.50 'change + 15 * step + edge' -0.95
++ 'change + 16 * step' -0.95 'change + 16 * step + edge' -0.50)
 
 .control
 set num_threads=1
 shell ln -sf "$ROOT/build/rtl/swecyc_logic.vvp" swecyc_logic.vvp
 save v(vdd) v(xdut.outp) v(xdut.outn) v(dp) v(dn) v(force) v(force_up) i(vvdd) i(vvrefp) i(vvcm) i(vvrefn)
-tran 1n 160.1u 0 5n
+tran 1n 230.1u 0 5n
 let period = 833.333e-9
 let lead = 50e-9
 let half = period / 2
@@ -57,7 +65,7 @@ meas tran r2_up find residue at=$&r2_up_at
 meas tran dp2_up find v(dp) at=$&d2_up_at
 meas tran dn2_up find v(dn) at=$&d2_up_at
 
-* power over the ten frames of the search, edges 65 to 185
+* power over the first ten levels' frames, edges 65 to 185
 let power_from = lead + 65 * period
 let power_to = lead + 185 * period
 meas tran supply_avg avg i(vvdd) from=$&power_from to=$&power_to
@@ -85,7 +93,7 @@ echo "dp2_up $&dp2_up" >> convert.record
 echo "dn2_up $&dn2_up" >> convert.record
 
 * level windows, clock edges 64 + 12 (k - 1) to 76 + 12 (k - 1)
-let levels = vector(10)
+let levels = vector(17)
 let levels[0] = -0.6125
 let levels[1] = -0.4375
 let levels[2] = -0.2625
@@ -96,8 +104,15 @@ let levels[6] = 0.4375
 let levels[7] = 0.6125
 let levels[8] = 0.70
 let levels[9] = 0
+let levels[10] = 0.50
+let levels[11] = 0.95
+let levels[12] = 0.50
+let levels[13] = 0
+let levels[14] = -0.50
+let levels[15] = -0.95
+let levels[16] = -0.50
 let index = 0
-while index < 10
+while index < 17
   let number = index + 1
   let level_from = lead + (64 + 12 * index) * period + 2n
   let level_to = level_from + 12 * period

@@ -8,12 +8,13 @@ from .records import post
 
 RADIX_BITS = 18
 EIGHT = 8
-# the eight levels, the overload and zero, rebuilt here with the calibrated x; the
-# frames whose codes follow cal_done the sequencer also rebuilds with the calibrated
-# weights, and at least the last three levels' must (the overload, the zero after it
-# and one inside the range)
-LEVELS = 10
-CHECKED_LEVELS = 3
+# the eight levels, the overload and zero, then +0.50 V and -0.50 V around an input
+# beyond full scale, rebuilt here with the calibrated x; the frames whose codes follow
+# cal_done the sequencer also rebuilds with the calibrated weights, and at least the
+# last ten levels' must (from the last of the eight on)
+LEVELS = 17
+CHECKED_LEVELS = 10
+FULL_SCALE = 0.70
 RADIX_AGREEMENT = 0.0005
 FORCED_LENGTH = 16
 
@@ -173,6 +174,23 @@ def normal_gain(levels, held, first, trits):
     return sum(gains) / len(gains)
 
 
+def overload_recovery(inputs, codes):
+    """Worst code change of an in-range level converted right after an input beyond full scale.
+
+    Each such input lies between two conversions of the same level; the one before it is the reference.
+    """
+    changes = []
+    for index, value in enumerate(inputs):
+        if abs(value) <= FULL_SCALE:
+            continue
+        if not 0 < index < len(inputs) - 1 or inputs[index - 1] != inputs[index + 1]:
+            raise MeasureError(f"level {index + 1} at {value} V lies between no two conversions of one level")
+        changes.append(abs(codes[index + 1] - codes[index - 1]))
+    if not changes:
+        raise MeasureError("no level beyond full scale")
+    return max(changes)
+
+
 def radix_figures(radix, levels, held, first, trits):
     gain = normal_gain(levels, held, first, trits)
     return {"normal_g": gain, "radix_error": abs(radix - 1 / gain)}
@@ -220,6 +238,7 @@ def figures(record_text, dump_text):
     eight_inputs, eight_codes = inputs[:EIGHT], codes[:EIGHT]
     out["inl_lsb"] = measure.best_fit_deviation(eight_inputs, eight_codes)
     out["zero_after_overload_lsb"] = abs(codes[EIGHT + 1] - measure.best_fit_line(eight_inputs, eight_codes)(inputs[EIGHT + 1]))
+    out["overload_recovery_lsb"] = overload_recovery(inputs, codes)
     return out
 
 

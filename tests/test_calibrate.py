@@ -3,10 +3,10 @@ import pytest
 from swecyc import calibrate, measure
 from swecyc.measure import MeasureError
 
-from .test_convert import GAIN, LEVELS, RADIX, Dump, record
+from .test_convert import EIGHT_OVERLOAD_ZERO, GAIN, RADIX, Dump, record
 
 
-def figures(radix=RADIX, normal_gain=GAIN, levels=LEVELS, **options):
+def figures(radix=RADIX, normal_gain=GAIN, levels=EIGHT_OVERLOAD_ZERO, **options):
     dump = Dump(radix, levels=levels, **options)
     return calibrate.figures(record(dump.levels, normal_gain=normal_gain), dump.text())
 
@@ -30,7 +30,7 @@ def test_line_fit_of_the_levels_shows_a_wrong_radix():
 
 def test_two_zero_levels_fail():
     with pytest.raises(MeasureError, match="zero level"):
-        figures(levels=LEVELS + [0.0])
+        figures(levels=EIGHT_OVERLOAD_ZERO + [0.0])
 
 
 def test_missing_dump_signal_fails():

@@ -8,7 +8,9 @@ from swecyc.measure import MeasureError
 PERIOD = 1000e-9
 GAIN = 1.99
 STEP = 0.70
-LEVELS = [-0.6125, -0.4375, -0.2625, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0]
+EIGHT_OVERLOAD_ZERO = [-0.6125, -0.4375, -0.2625, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0]
+RECOVERY = [0.50, 0.95, 0.50, 0.0, -0.50, -0.95, -0.50]
+LEVELS = EIGHT_OVERLOAD_ZERO + RECOVERY
 
 
 def convert_trits(value, count=12, gain=GAIN):
@@ -33,7 +35,7 @@ class Dump:
     """A value change dump of an ideal converter, one level a frame, edges every PERIOD."""
 
     def __init__(self, radix=RADIX, levels=LEVELS, error=0, done=True, code_shift=0, input_offset=0.0, done_at=2,
-                 forced=(0, 1), forced_gain=GAIN):
+                 forced=(0, 1), forced_gain=GAIN, level_offsets=None):
         self.changes, names = {}, ["clk_d", "dp_d", "dn_d", "load_d", "code_valid_d", "cal_done_d", "cal_error_d"]
         names += [f"code{bit}_d" for bit in range(10)] + [f"radix{bit}_d" for bit in range(18)]
         self.names = names
@@ -58,7 +60,7 @@ class Dump:
             self.levels.append((number + 1, (frame - 6) * PERIOD, (frame + 6) * PERIOD, value))
             self.set("load_d", frame * PERIOD + 1e-9, 1)
             self.set("load_d", (frame + 1) * PERIOD + 1e-9, 0)
-            trits = convert_trits(value + input_offset)
+            trits = convert_trits(value + input_offset + (level_offsets or {}).get(number + 1, 0.0))
             for k, d in enumerate(trits, 1):
                 when = (frame + k + 0.9) * PERIOD
                 self.set("dp_d", when, int(d == 1))
@@ -149,10 +151,11 @@ def test_cal_error_fails():
         run(error=1)
 
 
+# the code of -0.95 V is clipped at 0 whatever the shift
 def test_sequencer_code_mismatch_is_counted():
     result = run(code_shift=-3)
     assert result["codes_checked"] == len(LEVELS)
-    assert result["code_mismatches"] == len(LEVELS)
+    assert result["code_mismatches"] == len(LEVELS) - 1
     assert result["sequencer_code1"] == measure.rebuild(convert_trits(LEVELS[0]), RADIX) - 3
     assert result["code1"] == measure.rebuild(convert_trits(LEVELS[0]), RADIX)
     assert "inl_lsb" not in result
@@ -162,10 +165,10 @@ def test_sequencer_code_mismatch_is_counted():
 # level 7's code comes at 90
 def test_frame_sampled_before_cal_done_is_checked_by_its_code():
     result = run(done_at=100.2, code_shift=-3)
-    assert result["codes_checked"] == 3
+    assert result["codes_checked"] == 10
     assert result["sequencer_code8"] == measure.rebuild(convert_trits(LEVELS[7]), RADIX) - 3
     assert "sequencer_code7" not in result
-    assert result["code_mismatches"] == 3
+    assert result["code_mismatches"] == 9
 
 
 def test_sequencer_codes_after_cal_done_pass():
@@ -175,13 +178,13 @@ def test_sequencer_codes_after_cal_done_pass():
 
 
 def test_cal_done_after_level_eight_code_fails():
-    with pytest.raises(MeasureError, match="levels 8 to 10 need codes after cal_done, 2 levels have one"):
+    with pytest.raises(MeasureError, match="levels 8 to 17 need codes after cal_done, 9 levels have one"):
         run(done_at=102.5)
 
 
 def test_sequencer_codes_are_read_after_cal_done():
     dump = Dump(RADIX)
-    late = (5 + 12 * 10 + 1.5) * PERIOD
+    late = (5 + 12 * len(LEVELS) + 1.5) * PERIOD
     dump.set("cal_done_d", 2 * PERIOD, 0)
     dump.set("cal_done_d", late, 1)
     with pytest.raises(MeasureError, match="0 levels have one"):
@@ -190,7 +193,7 @@ def test_sequencer_codes_are_read_after_cal_done():
 
 def test_record_with_other_level_count_fails():
     dump = Dump(RADIX, levels=LEVELS + [-0.35])
-    with pytest.raises(MeasureError, match="11 levels in the record, not 10"):
+    with pytest.raises(MeasureError, match="18 levels in the record, not 17"):
         convert.figures(record(dump.levels), dump.text())
 
 
@@ -210,8 +213,8 @@ def test_missing_record_line_fails():
 
 def test_level_without_frame_fails():
     dump = Dump(RADIX)
-    levels = list(dump.levels[:-1]) + [(10, 1.0, 1.1, 0.1)]
-    with pytest.raises(MeasureError, match="level 10 holds no frame"):
+    levels = list(dump.levels[:-1]) + [(17, 1.0, 1.1, 0.1)]
+    with pytest.raises(MeasureError, match="level 17 holds no frame"):
         convert.figures(record(levels), dump.text())
 
 
@@ -234,7 +237,7 @@ def test_radix_error_needs_first_residues():
 
 
 def test_chord_levels_must_agree_in_first_trit():
-    levels = [-0.6125, -0.4375, -0.1, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0]
+    levels = [-0.6125, -0.4375, -0.1, -0.0875, 0.0875, 0.2625, 0.4375, 0.6125, 0.70, 0.0] + RECOVERY
     dump = Dump(RADIX, levels=levels)
     with pytest.raises(MeasureError, match="no level at -0.2625"):
         convert.figures(record(dump.levels), dump.text())
@@ -260,3 +263,33 @@ def test_forced_pair_in_the_wrong_order_fails():
 def test_dump_without_a_forced_pair_fails():
     with pytest.raises(MeasureError, match="0 forced frames"):
         run(forced=())
+
+
+def recovery_change(offset):
+    """Code change of +0.50 V held off by offset, against +0.50 V."""
+    return abs(measure.rebuild(convert_trits(0.50 + offset), RADIX) - measure.rebuild(convert_trits(0.50), RADIX))
+
+
+def test_overload_recovery_known_answer():
+    assert run()["overload_recovery_lsb"] == 0
+    result = run(level_offsets={13: 0.005})
+    assert result["overload_recovery_lsb"] == recovery_change(0.005)
+    assert 3 <= result["overload_recovery_lsb"] <= 4
+
+
+# levels 13 and 17 follow the overloads of each sign
+@pytest.mark.parametrize("offsets", [{13: 0.005, 17: -0.002}, {13: 0.002, 17: -0.005}])
+def test_overload_recovery_takes_the_worse_sign(offsets):
+    assert run(level_offsets=offsets)["overload_recovery_lsb"] == recovery_change(0.005)
+
+
+def test_overload_between_unequal_levels_fails():
+    levels = EIGHT_OVERLOAD_ZERO + [0.50, 0.95, 0.45, 0.0, -0.50, -0.95, -0.50]
+    dump = Dump(RADIX, levels=levels)
+    with pytest.raises(MeasureError, match="level 12 at 0.95 V lies between no two conversions"):
+        convert.figures(record(dump.levels), dump.text())
+
+
+def test_no_level_beyond_full_scale_fails():
+    with pytest.raises(MeasureError, match="no level beyond full scale"):
+        convert.overload_recovery([0.5, 0.70, 0.5], [874, 1023, 874])
