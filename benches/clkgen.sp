@@ -13,7 +13,7 @@ vclock_supply vdd_clock 0 {vdd}
 xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe vdd_clock 0 swecyc_clkgen
 
 * switch array on the flip-around and hold capacitors, decisions and controls static
-xswitches vcm vcm outp outn vrefp vrefp xp xn csp csn outp outn hap han hbp hbn vrefp vcm vrefn vrefp
+xswitches vcm vcm outp outn vrefp vrefp xp xn csp csn outp outn hap han hbp hbn vrefp vcm vrefn vrefp vcm vcm
 + p1 p1b p1e p1eb p2 p2b p2e p2eb dp dn load 0 0 vdd 0 swecyc_switches
 xcs_p xp csp sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mf=1
 xcs_n xn csn sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mf=1

@@ -20,7 +20,7 @@ xrbias_a ibias_a 0 0 sky130_fd_pr__res_high_po_0p35 l=3000
 xcore_a inp_a inn_a outp_a outn_a cmfb_side_a cmfb_a vbcm_a xp_a xn_a csp_a csn_a outp_a outn_a
 + hap_a han_a hbp_a hbn_a vcm ibias_a 0 vdd vdd 0 vdd 0 swecyc_core
 xswitches_a vin_p vin_n outp_a outn_a amp_inp_a amp_inn_a xp_a xn_a csp_a csn_a outp_a outn_a
-+ hap_a han_a hbp_a hbn_a vrefp vcm vrefn vrefp 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 0 0 vdd 0
++ hap_a han_a hbp_a hbn_a vrefp vcm vrefn vrefp cmfb_a vbcm_a 0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 0 0 vdd 0
 + swecyc_switches
 xcomparator_up_a outp_a outn_a vrefp vrefn 0 q_up_a vdd 0 swecyc_comparator
 xcomparator_down_a outp_a outn_a vrefn vrefp 0 q_down_a vdd 0 swecyc_comparator
@@ -37,7 +37,7 @@ xrbias_h ibias_h 0 0 sky130_fd_pr__res_high_po_0p35 l=3000
 xcore_h inp_h inn_h outp_h outn_h cmfb_side_h cmfb_h vbcm_h xp_h xn_h csp_h csn_h outp_h outn_h
 + hap_h han_h hbp_h hbn_h vcm ibias_h vdd 0 0 vdd vdd 0 swecyc_core
 xswitches_h vin_p vin_n outp_h outn_h amp_inp_h amp_inn_h xp_h xn_h csp_h csn_h outp_h outn_h
-+ hap_h han_h hbp_h hbn_h vrefp vcm vrefn vrefp vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 0 0 vdd 0
++ hap_h han_h hbp_h hbn_h vrefp vcm vrefn vrefp cmfb_h vbcm_h vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 0 0 vdd 0
 + swecyc_switches
 xcomparator_up_h outp_h outn_h vrefp vrefn 0 q_up_h vdd 0 swecyc_comparator
 xcomparator_down_h outp_h outn_h vrefn vrefp 0 q_down_h vdd 0 swecyc_comparator

@@ -26,7 +26,7 @@ xcore amp_inp amp_inn outp outn cmfb cmfb vbcm xp xn csp csn cfp cfn hap han hbp
 
 * every signal switch open, as in the instants where X and the plates float
 xswitches vinp vinn outp outn amp_inp amp_inn xp xn csp csn outp outn hap han hbp hbn
-+ vrefp vcm vrefn vrefp 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 vdd 0 swecyc_switches
++ vrefp vcm vrefn vrefp cmfb vbcm 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd 0 0 0 vdd 0 swecyc_switches
 
 * the control latches are closed with p1 low and bistable at DC: their storage nodes
 * are held at load = force = force_up = 0, a state in which these sources carry no current
@@ -43,7 +43,8 @@ xrvinn vin_source_n vinn sky130_fd_pr__res_generic_po w=0.5 l=10
 * wire loads between blocks, as swecyc_adc has them
 cwire_amp_inp amp_inp 0 10f
 cwire_amp_inn amp_inn 0 10f
-cwire_cmfb cmfb 0 5f
+cwire_cmfb cmfb 0 15f
+cwire_vbcm vbcm 0 10f
 
 * capacitor plates held at their levels; the AC current into a held plate is j w C
 vxp xp 0 dc 1.15 ac 0
@@ -101,7 +102,7 @@ xcore_loop inp_loop inn_loop outp_loop outn_loop cmfb_loop cmfb_loop vbcm_loop x
 + csp_loop csn_loop outp_loop outn_loop hap_loop han_loop hbp_loop hbn_loop
 + vcm ibias_loop p1_loop p1b_loop p2_loop p2b_loop vdd 0 swecyc_core
 xswitches_loop vinp vinn outp_loop outn_loop amp_inp_loop amp_inn_loop xp_loop xn_loop csp_loop csn_loop
-+ outp_loop outn_loop hap_loop han_loop hbp_loop hbn_loop vrefp vcm vrefn vrefp
++ outp_loop outn_loop hap_loop han_loop hbp_loop hbn_loop vrefp vcm vrefn vrefp cmfb_loop vbcm_loop
 + p1_loop p1b_loop p1e_loop p1eb_loop p2_loop p2b_loop p2e_loop p2eb_loop 0 vdd 0 0 0 vdd 0 swecyc_switches
 xcomparator_up_loop outp_loop outn_loop vrefp vrefn 0 q_up_loop vdd 0 swecyc_comparator
 xcomparator_down_loop outp_loop outn_loop vrefn vrefp 0 q_down_loop vdd 0 swecyc_comparator
@@ -112,7 +113,8 @@ cwire_outp_loop outp_loop 0 20f
 cwire_outn_loop outn_loop 0 20f
 cwire_amp_inp_loop amp_inp_loop 0 10f
 cwire_amp_inn_loop amp_inn_loop 0 10f
-cwire_cmfb_loop cmfb_loop 0 5f
+cwire_cmfb_loop cmfb_loop 0 15f
+cwire_vbcm_loop vbcm_loop 0 10f
 
 * phases held at DC, at vdd or 0 by the gains that alter sets; amplify first (d = 0)
 ep1_loop p1_loop 0 vdd 0 0

@@ -11,7 +11,7 @@ xcore amp_inp amp_inn outp outn cmfb cmfb vbcm xp xn csp csn outp outn hap han h
 + vcm ibias p1 p1b p2 p2b vdd_core vss swecyc_core
 
 xswitches vinp vinn outp outn amp_inp amp_inn xp xn csp csn outp outn hap han hbp hbn
-+ vrefp vcm vrefn vrefp p1 p1b p1e p1eb p2 p2b p2e p2eb dp dn load force force_up vdd_switches vss
++ vrefp vcm vrefn vrefp cmfb vbcm p1 p1b p1e p1eb p2 p2b p2e p2eb dp dn load force force_up vdd_switches vss
 + swecyc_switches
 
 * dn is high above -Vref/4: same cell, references exchanged
@@ -26,7 +26,8 @@ cwire_outn outn vss 20f
 cwire_amp_inp amp_inp vss 10f
 cwire_amp_inn amp_inn vss 10f
 cwire_strobe strobe vss 15f
-cwire_cmfb cmfb vss 5f
+cwire_cmfb cmfb vss 15f
+cwire_vbcm vbcm vss 10f
 .ends swecyc_adc_supplies
 
 .param period = 833.333n

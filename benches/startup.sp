@@ -47,9 +47,10 @@ xrforce_up force_up 0 sky130_fd_pr__res_generic_po w=0.5 l=10
 
 xcore amp_inp amp_inn outp outn cmfb cmfb vbcm xp xn csp csn outp outn hap han hbp hbn
 + vcm ibias p1 p1b p2 p2b vdd 0 swecyc_core
-cwire_cmfb cmfb 0 5f
+cwire_cmfb cmfb 0 15f
+cwire_vbcm vbcm 0 10f
 xswitches vin_p vin_n outp outn amp_inp amp_inn xp xn csp csn outp outn hap han hbp hbn
-+ vrefp vcm vrefn vrefp p1 p1b p1e p1eb p2 p2b p2e p2eb dp dn load force force_up vdd 0
++ vrefp vcm vrefn vrefp cmfb vbcm p1 p1b p1e p1eb p2 p2b p2e p2eb dp dn load force force_up vdd 0
 + swecyc_switches
 
 * comparators in reset load the outputs

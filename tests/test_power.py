@@ -48,7 +48,7 @@ def test_deck_builds_the_converter():
     ("cwire_outp outp vss 20f", "cwire_outp outp vss 10f"),
     ("vdd_comparator_down vss swecyc_comparator", "vdd_comparator_up vss swecyc_comparator"),
     ("strobe dp vdd_comparator_up", "strobe dp vdd_switches"),
-    ("cwire_cmfb cmfb vss 5f\n", ""),
+    ("cwire_cmfb cmfb vss 15f\n", ""),
 ])
 def test_changed_copy_fails(change):
     deck = (ROOT / "benches/power.sp").read_text()
