@@ -409,7 +409,10 @@ Crossings
 extracted core with the resized OTA: ss at 1.98 V and -20 C, ff at 1.62 V and
 85 C, ss devices with low resistors and capacitors at 1.62 V and -20 C, and
 ff devices with high resistors and capacitors at 1.98 V and -20 C. Every row
-held.
+held. The startup, settle, loop, switches and clkgen rows are from a run of
+2026-12-22 with the common-mode reset in swecyc_switches (finding 42); the
+comparator and the OTA's operating point, which it does not touch, are from
+the first run.
 
 .. list-table::
    :header-rows: 1
@@ -422,16 +425,16 @@ held.
      - ff, passives high
    * - startup, cm_error_mv
      - 20
-     - 2.96
-     - 5.07
-     - 1.71
-     - 3.49
+     - 1.38
+     - 4.49
+     - 2.65
+     - 2.70
    * - settle, error_mv
      - 0.5
-     - 0.062
-     - 0.015
-     - 0.054
-     - 0.082
+     - 0.0006
+     - 0.0011
+     - 0.0007
+     - 0.0006
    * - loop, pm_amplify_deg
      - 60
      - 86.7
@@ -459,15 +462,15 @@ held.
    * - clkgen, nonoverlap_ns
      - 2
      - 4.11
-     - 4.05
-     - 5.84
-     - 3.11
+     - 4.13
+     - 5.81
+     - 3.08
    * - clkgen, early_lead_ns
      - 1
-     - 2.11
-     - 2.04
-     - 2.96
-     - 1.62
+     - 2.05
+     - 2.05
+     - 2.86
+     - 1.61
    * - comparator, decision_ns
      - 5
      - 1.28
@@ -658,7 +661,12 @@ the sign-off run.
        not the applied trit, and in the forced cycle at +Vref/4 the upper
        comparator sits on its threshold, so the forced pair carries a kick
        that normal conversions of the same trit do not. Four attempts at
-       the kick are recorded (finding 14).
+       the kick are recorded (finding 14). How that comparator resolves
+       moves the row by more than its limit: at tt it met 6.9e-5 while
+       the comparator decided +1 in both forced frames; since the
+       common-mode reset of finding 42 it decides 0 there, and the row
+       reads 3.2e-4 at trtol 1 and 7.2e-5 converged (convert at tt,
+       2026-12-22).
      - Rows ``radix_error`` and ``radix_error_mismatch``, pending with
        their figures; the model's ``radix_against_chords`` on a corner's
        block parameters.
@@ -744,13 +752,15 @@ the sign-off run.
        the kick bench and offset, where it saved 14 and 19 %. KLU slowed
        settle, startup and convert, and a warm-up of 5 cycles holds only at
        tt (Design failures).
-     - ``ci_cpu_time`` in ``signoff/pending``: 342 minutes of one thread
-       in the second fresh-clone run of 2026-12-22 on 8 cores (78 minutes
-       of wall time), against 494 in the first that day. model_mismatch's
-       40 samples, the model at five corners and again for its fault, and
-       the two flows printed 171 of them; the other 171 are mostly convert
-       at five corners and calibrate in three samples, which locked rows
-       and the design review's rows call for.
+     - The third fresh-clone run of 2026-12-22 took 168.3 minutes of one
+       thread on 8 cores (41 minutes of wall time), within the budget, on
+       a host that ran the model bench in about half the CPU of the
+       earlier runs' host; there the second run that day took 342 minutes
+       and the first 494. The model at five corners and again for its
+       fault, model_mismatch's 40 samples and the two flows printed 75.5
+       of them; the rest is mostly convert at five corners and calibrate
+       in three samples, which locked rows and the design review's rows
+       call for.
    * - 40
      - A capacitor plan far from G = 2 (the planted fault with Cf units
        drawn as Cs, G near 4) made the model bench refuse all figures: the
@@ -774,6 +784,12 @@ the sign-off run.
      - Scratch model runs of 2026-12-22 over the 40 parameter sets of the
        fresh-clone CI run, with the kick of the CI run and of a 5-cycle
        warm-up.
+   * - 42
+     - After an input beyond full scale the saturated loop winds up the
+       CMFB, and +0.50 V reads 108 LSB low at tt and ff.
+     - serious
+     - Each load holds the outputs at vcm and cmfb at vbcm.
+     - Row ``overload_recovery``.
 
 Convergence
 -----------
@@ -816,28 +832,36 @@ the default solver, under which they ran as fast or faster (Design failures).
      - 68 s, 633 s
    * - convert
      - radix_error, 2e-5; inl_lsb, 0.3 LSB; zero_after_overload_lsb,
-       0.1 LSB
+       0.1 LSB; overload_recovery_lsb, 0.3 LSB
      - trapezoidal, trtol 1
-     - At ff_cold: x 0.497818 against 0.497814, 1/G_chord moved by
-       1.7e-5, radix_error 2.63e-4 against 2.86e-4 (a move of 2.3e-5, just
-       over its tenth, in a row that misses either way), inl_lsb 0.464
-       against 0.464 LSB, zero_after_overload_lsb 0.25 against 0.125 LSB
+     - Runs of 2026-12-22 with the common-mode reset (finding 42), the
+       230 us deck, at tt and ff_cold. Normal conversions converge: held
+       inputs within 0.05 mV and r(1) within 0.14 mV, 1/G_chord within
+       1.5e-5, zero_after_overload_lsb 0 against 0, and
+       overload_recovery_lsb 0 against 0 at tt and 0 against 1 at ff_cold
        (one step of a figure read from whole codes, which cannot resolve
-       its tenth). Gear at trtol 7 moved x by 1.45e-4 at ff_cold and read
-       x 0.4986 at tt against 0.498383 at trtol 1, and the trapezoidal
-       default 0.498661 at tt. At tt:
-       x 0.498383 against 0.498398, radix_error 6.90e-5 against 6.96e-5,
-       inl_lsb 0.464 against 0.310 LSB, zero_after_overload_lsb 0.125
-       against 0 LSB.
-     - 1,519 s and 1,615 s, 8,238 s and 7,652 s at tt and ff_cold; gear
-       1,272 s at tt (runs of the deck before the calibrator's longer
-       wait, 180 us against 260 us)
+       its tenth). The calibrated x does not: in the forced frames the
+       upper comparator sits on its threshold, and the way it resolves,
+       which the settings tip, sets the strobe's kick (finding 33). x read
+       0.498005 against 0.498413 at tt (radix_error 3.21e-4 against
+       7.2e-5) and 0.497849 against 0.497566 at ff_cold (2.52e-4 against
+       5.40e-4, where the first forced frame decided 0 at trtol 1 and +1
+       converged). The line fit, rebuilt with that x, moved from 0.464 to
+       0.310 LSB at tt and from 0.702 to 0.000 LSB at ff_cold, over its
+       tenth; both settings meet dc_linearity by over 2.2 LSB, and the
+       radix rows stay pending. Before the reset the deck's x converged
+       (0.498383 against 0.498398 at tt, 0.497818 against 0.497814 at
+       ff_cold). Gear at trtol 7 moved x by 1.45e-4 at ff_cold and read x
+       0.4986 at tt against 0.498383 at trtol 1, and the trapezoidal
+       default 0.498661 at tt.
+     - 603 s at tt (2026-12-22); converged about 4,100 s at tt and
+       3,800 s at ff_cold (wall time of one thread, beside the CI run)
    * - calibrate
      - radix_error, 2e-5
      - trapezoidal, trtol 1, as convert
      - The same converter, clock and forcing as convert; no converged run
        of its own was made, for CPU time.
-     - about 750 s a sample in the fresh-clone run (110 us)
+     - about 300 s a sample (110 us, 2026-12-22)
    * - model transfer
      - match_error_mv (the transistors' r(1)), 0.15 mV
      - trapezoidal, trtol 1, reltol 1e-4, 5 ns step

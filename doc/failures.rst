@@ -586,3 +586,60 @@ the kit's mismatch parameters come out differently. With that file beside
 them, at 5 warm-up cycles, the steps came within 0.077 mV of the CI run's over
 all 40 samples. A deck run outside its folder takes its ``.spiceinit`` along.
 Shown by scratch kick decks of 2026-12-22.
+
+Common-mode feedback wound up by an input beyond full scale
+------------------------------------------------------------
+
+After one conversion of +0.95 V, +0.50 V read 765 against 873, frame after
+frame, until a small input came, and likewise -0.50 V after -0.95 V (259
+against 151). In the overloaded frame the residue saturates the OTA with one
+output at 0 V and the other about 80 mV below vdd, so the sensed common mode
+sits above vcm (0.86 V at tt), and each p1 refresh moves the CMFB's node,
+whose 3.4 pF are mostly the sinks' gates against 0.4 pF of sense capacitors.
+That node rose by about 25 mV over the saturated cycles at tt. Once the load
+released the loop, the output common mode had to move about 18 times that
+error to bring the node back through the sense capacitors: 0.41 V at the end
+of the load at tt (0.20 V at ff, 0.72 V at ss) and 0.61 V (0.49 V at ff) at
+the first strobe. There the comparators' threshold pairs, at the ladder's
+0.80 V, outweigh the residue: the comparator that +/-0.50 V should trip does
+not, d(1) = 0, the residue saturates again and the state repeats. The convert
+bench missed it because it converted only zero after its overload, and zero
+needs d = 0.
+
+Fix: while the latched load is set and p2e is high, swecyc_switches holds both
+outputs at vcm and the CMFB's node at vbcm, so every frame starts the
+common-mode loop afresh; the drawn core is unchanged. Because vbcm lies about
+1 mV from the gate level that the sinks need, the same lever leaves the common
+mode 2 to 10 mV below vcm at the first strobe after every load, and each
+refresh halves it. The comparators keep their dependence on the input common
+mode; the row ``overload_recovery`` now converts +/-0.50 V right
+after +/-0.95 V at every corner.
+
+Shown by the convert bench at tt before the fix (108 LSB for both signs;
+``signoff sim signoff/swecyc.toml convert --corner tt``, 2026-12-22) and at ff
+(108 LSB for the positive pair, in a cut of the bench without the zero between
+the pairs), and by scratch decks of swecyc_adc with its sequencer and no
+calibration at tt, ss, ss_hot and ff. After the fix the same bench read 0 LSB
+at all five corners. The calibration at tt moved with it: the upper
+comparator, on its threshold in the forced frames, decided 0 where it had
+decided +1, and the strobe's kick moved the calibrated x from 0.498383 to
+0.498005 (0.498413 in a converged run; design review, finding 33).
+
+Calibrated x no longer converged at trtol 1
+-------------------------------------------
+
+With the common-mode reset at every load, convert at trtol 1 and the same deck
+at converged settings (trtol 1, reltol 1e-4, abstol 1e-14, vntol 1e-7, chgtol
+1e-17, 2.5 ns step) read the calibrated x 4.1e-4 apart at tt and 2.8e-4 apart
+at ff_cold, where before the reset they agreed within 1.5e-5. The normal
+conversions still agree (held inputs within 0.05 mV, r(1) within 0.14 mV). The
+cause is the forced frames: the held +Vref/4 lies on the upper comparator's
+threshold, the reset leaves the common mode a few mV lower at the first
+strobe, which moves that threshold, and the way the comparator now resolves,
+which the settings tip, sets the strobe's kick (design review, finding 33). At
+ff_cold the first forced frame decided 0 at trtol 1 and +1 converged. The line
+fit follows x: 0.464 and 0.702 LSB at trtol 1 against 0.310 and 0.000 LSB
+converged at tt and ff_cold. No fix: dc_linearity holds by over 2.2 LSB either
+way, and the radix rows stay pending with both figures. Shown by converged
+convert runs at tt and ff_cold beside the fresh-clone run of 2026-12-22 (the
+third that day).

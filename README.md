@@ -52,9 +52,9 @@ comparators and the clock generator are schematics with junction areas and
 estimated wire loads, so the sign-off command labels every converter figure
 "on the schematic"; the From column below says what each figure rests on.
 Every figure is from `.ci/run` (`make test`) in a fresh clone on 2026-12-22
-(the second that day), with convert and calibrate at a truncation tolerance
+(the third that day), with convert and calibrate at a truncation tolerance
 of 1. That run gave SIGNOFF PASS for core.toml and headroom.toml and SIGNOFF
-OPEN for swecyc.toml: 33 of its 35 rows passed, the two radix rows failed and
+OPEN for swecyc.toml: 34 of its 36 rows passed, the two radix rows failed and
 stand in `signoff/pending`, and its three planted faults were caught. A
 figure over corners is the worst of tt, ss, ss_hot, ff and ff_cold.
 
@@ -63,18 +63,18 @@ figure over corners is the worst of tt, ss, ss_hot, ff and ff_cold.
 | Row | Limit | Figure | From | Bench |
 |---|---|---|---|---|
 | dc_linearity_typical | at most 3 LSB from the best-fit line, tt | 0.46 LSB | extracted core | convert, tt |
-| dc_linearity | at most 3 LSB, every corner | 0.58 LSB at ss | extracted core | convert, each corner |
+| dc_linearity | at most 3 LSB, every corner | 0.70 LSB at ff_cold | extracted core | convert, each corner |
 | power | at most 0.7 mW, tt | 0.248 mW | extracted core | convert, tt |
-| residue_settling | at most 0.5 mV at 330 ns, every corner | 0.0020 mV at ss_hot | extracted core | settle, each corner |
+| residue_settling | at most 0.5 mV at 330 ns, every corner | 0.0010 mV at ss_hot | extracted core | settle, each corner |
 | pm_amplify | at least 60 degrees, every corner | 83.1 degrees at ff_cold | extracted core | loop, each corner |
 | pm_hold | at least 60 degrees, every corner | 77.6 degrees at ff_cold | extracted core | loop, each corner |
 | pm_common_mode | at least 60 degrees, every corner | 88.9 degrees at ff_cold | extracted core | loop, each corner |
-| startup | at most 20 mV, every corner | 6.8 mV at ff | extracted core | startup, each corner |
-| offset | at most 8 LSB, each of 20 samples | 3.86 LSB (sample 6) | extracted core | offset, tt, 20 mismatch samples |
-| sndr | at least 57 dB, every corner | 59.10 dB at ff | model, extracted-core parameters | model, each corner |
-| sndr_stretch | at least 59 dB (stretch) | 59.10 dB at ff | model | model, each corner |
-| model_match | at most 1.5 mV | 1.03 mV at ff (0.72 tt, 0.78 ss, 0.68 ss_hot, 0.92 ff_cold) | model against extracted core | model, each corner |
-| dnl | at most 0.5 LSB, 40 samples | 0.31 LSB (sample 30) | model | model_mismatch, tt, 40 mismatch samples |
+| startup | at most 20 mV, every corner | 4.6 mV at ff | extracted core | startup, each corner |
+| offset | at most 8 LSB, each of 20 samples | 3.91 LSB (sample 6) | extracted core | offset, tt, 20 mismatch samples |
+| sndr | at least 57 dB, every corner | 59.11 dB at ff | model, extracted-core parameters | model, each corner |
+| sndr_stretch | at least 59 dB (stretch) | 59.11 dB at ff | model | model, each corner |
+| model_match | at most 1.5 mV | 1.05 mV at ff (0.81 tt, 0.81 ss, 0.81 ss_hot, 0.93 ff_cold) | model against extracted core | model, each corner |
+| dnl | at most 0.5 LSB, 40 samples | 0.29 LSB (sample 30) | model | model_mismatch, tt, 40 mismatch samples |
 | missing_codes | none, 40 samples | 0 | model | model_mismatch, tt, 40 mismatch samples |
 | logic_bench | no failed check | 0 of 61,260 checks | logic | logic_bench |
 | logic_reset | no unknown output | 0 in 4,624 checks | logic | logic_reset |
@@ -84,78 +84,91 @@ Rows of the project's own, from the design reviews, in the same run:
 
 | Row | Limit | Figure | From | Bench |
 |---|---|---|---|---|
-| radix_error | calibrated x within 2e-4 of 1/G of normal conversions, every corner | 3.83e-4 at ss_hot (6.9e-5 tt, 3.47e-4 ss, 1.4e-5 ff, 2.63e-4 ff_cold): unmet, pending | extracted core | convert, each corner |
-| radix_error_mismatch | the same, each of 3 samples at tt | 2.79e-4 (sample 1; 8.4e-5 and 1.10e-4 in samples 2 and 3): unmet, pending | extracted core | calibrate, 3 mismatch samples |
-| offset_spread | 3 sigma of the signed offset about its mean at most 8 LSB | 6.66 LSB | extracted core | offset, tt, 20 mismatch samples |
+| radix_error | calibrated x within 2e-4 of 1/G of normal conversions, every corner | 3.21e-4 at tt (3.1e-6 ss, 1.49e-4 ss_hot, 3.0e-5 ff, 2.52e-4 ff_cold): unmet, pending | extracted core | convert, each corner |
+| radix_error_mismatch | the same, each of 3 samples at tt | 3.56e-4 (sample 1; 8.0e-5 and 4.0e-5 in samples 2 and 3): unmet, pending | extracted core | calibrate, 3 mismatch samples |
+| offset_spread | 3 sigma of the signed offset about its mean at most 8 LSB | 6.70 LSB | extracted core | offset, tt, 20 mismatch samples |
 | comparator_threshold | at most 40 mV, each of 20 samples | 25.3 mV (sample 13) | schematic | comparator, tt, 20 mismatch samples |
 | comparator_decision | at most 5 ns, 10 mV overdrive | 1.52 ns at ss | schematic | comparator, each corner |
-| zero_after_overload | at most 1 LSB | 0.25 LSB at ff_cold | extracted core | convert, each corner |
+| zero_after_overload | at most 1 LSB | 0.125 LSB at ss_hot | extracted core | convert, each corner |
+| overload_recovery | +/-0.50 V right after +/-0.95 V within 3 LSB of the same level after an in-range one | 0 LSB at every corner | extracted core | convert, each corner |
 | switch_time_constant | at most 4 ns | 3.32 ns at ss_hot | schematic | switches, each corner |
 | nonoverlap | at least 2 ns | 2.32 ns at ff_cold | schematic | clkgen, each corner |
-| early_lead | at least 1 ns | 1.27 ns at ff_cold | schematic | clkgen, each corner |
+| early_lead | at least 1 ns | 1.25 ns at ff_cold | schematic | clkgen, each corner |
 | sequencer_area | at most 40,000 um2 of core | 30,830 um2 (1,524 cells) | sky130hd, routed | logic_flow |
 | calibrator_route and four slacks | no violation, no negative slack | 0 violations; setup 328.1 / 331.5 ns, hold 0.548 / 0.167 ns (slow / fast); 171,925 um2 of core, 9,849 cells for four columns | sky130hd, routed | calibrator_flow |
 | ota_headroom | at least 50 mV above saturation | 58.5 mV at ff_cold | schematic (headroom.toml) | ota_op, each corner |
 | core_gain | at least 60 dB at the core's ports | 73.3 dB at ff | extracted core (core.toml) | core_gain, each corner |
 
 The convert bench converts its eight levels, an overload and zero while the
-radix is searched and rebuilds their codes from the trits with the calibrated
-x. The last four levels give their codes after `cal_done`, so the sequencer
-rebuilds them with the calibrated weights; the bench fails unless the last
-three do, and prints no line fit when those codes differ from the rebuilt
+radix is searched, then +0.50 V and -0.50 V each before and right after an
+input of its sign beyond full scale (+/-0.95 V), with zero between the pairs,
+and rebuilds their codes from the trits with the calibrated x. The levels from
+the seventh on give their codes after `cal_done`, so the sequencer rebuilds
+them with the calibrated weights; the bench fails unless the last ten do, and
+prints no line fit when those codes differ from the rebuilt
 ones or when the calibrator's radix differs from its bit-true twin's over
 the same forced trits. It prints the calibrated radix, the codes rebuilt
 with x = 0.5, and `normal_g`, the loop gain of normal conversions from held
 residues. convert
 and calibrate run at a truncation tolerance of 1, settle with gear
 integration, and the model's transfer, comparator and kick decks at their own
-settings, each chosen by a convergence run (design review, Convergence). On
-converged transistors the calibrated x still misses 1/normal_g by up to
-3.83e-4 (ss_hot), because the comparators' strobe kicks the OTA input node by an
-amount that follows their decisions and not the forced trit; the model,
-which now carries that kick, predicts the miss (design review, finding 33,
-and `signoff/pending`).
+settings, each chosen by a convergence run (design review, Convergence). The
+calibrated x still misses 1/normal_g by up to 3.21e-4 (tt), because the
+comparators' strobe kicks the OTA input node by an amount that follows their
+decisions and not the forced trit; the model, which carries that kick,
+predicts the miss (design review, finding 33, and `signoff/pending`). In the
+forced frames the upper comparator sits on its threshold, and the way it
+resolves moves x by more than the radix rows' limit. The settings tip it: the
+converged convert runs read x 4.1e-4 above trtol 1's at tt and 2.8e-4 below
+at ff_cold, and the line fit, rebuilt with that x, 0.31 and 0.00 LSB against
+0.46 and 0.70 LSB. So x and the line fit do not converge at trtol 1; the
+normal conversions' residues and codes do.
 
 ## Benches
 
 Each bench runs at the five corners unless the table says otherwise. CPU time
-is of one run on one thread: for model, model_mismatch and the two flows as
-the second fresh-clone CI run of 2026-12-22 printed it, with up to eight runs
-sharing the 8 cores, and for the others at tt from scratch runs of 2026-12-22
-with four to nine runs at once. CPU time grows with the load of the machine.
+is of one run on one thread, on the host of the third fresh-clone CI run of
+2026-12-22: for model, model_mismatch and the two flows as that run printed
+it, with up to eight runs sharing the 8 cores, and for the others at tt from
+runs of the same night with two to nine runs at once. CPU time grows with the
+load of the machine, and the host of the earlier runs took about twice as
+long for the same work (the model bench 336 to 473 s a corner, the two flows
+377 and 1,842 s).
 
 | Bench | What it runs | Rows | CPU a run |
 |---|---|---|---|
-| convert | swecyc_adc with the column logic (one sequencer, one calibrator) in d_cosim: calibration, ten DC levels, power; 160 us at trtol 1 | dc_linearity_typical, dc_linearity, power, radix_error, zero_after_overload | 1,138 s |
-| calibrate | the forced pair and five levels, three mismatch samples at tt; 110 us at trtol 1, the radix from the calibrator's twin over the forced trits | radix_error_mismatch | about 990 s a sample |
-| settle | full-scale, d = 0 and near-zero residue steps in amplify and hold, gear integration | residue_settling | 186 s |
-| loop | loop gain in amplify, hold and common mode (Middlebrook) | pm_amplify, pm_hold, pm_common_mode | 76 s |
-| startup | supply ramp from 0 V with clocks running | startup | 55 s |
-| offset | zero input loaded, held and amplified, 20 mismatch samples at tt, KLU | offset, offset_spread | about 52 s a sample |
-| comparator | both comparators' thresholds and decision time, 20 mismatch samples at tt | comparator_threshold, comparator_decision | 19 s |
-| clkgen | phases and strobe, loaded by the switches and comparators | nonoverlap, early_lead | 24 s |
-| switches | on-resistance over the passed level | switch_time_constant | 39 s |
-| model | block benches (capacitors, OTA transfer, loop, noise, comparators, the strobe's kick) at the corner, the transistors' converged residue transfer, then the model's 4096-point tone | sndr, sndr_stretch, model_match | 336 to 473 s |
-| model_mismatch | block benches of one mismatch sample with the kick bench (5 warm-up cycles at tt), then the model's DNL by bisection, 40 samples at tt | dnl, missing_codes | 83 to 138 s a sample |
-| logic_bench | four columns on one calibrator in Icarus against the model's vectors, one run | logic_bench | 6 s |
-| logic_reset | reset of the sequencer and the calibrator in Icarus, bit by bit, one run | logic_reset | 2 s |
-| logic_flow | the stock OpenROAD flow on swecyc_sequencer (sky130hd, slow and fast corners), one run | flow_route, the four slacks, sequencer_area | 377 s |
-| calibrator_flow | the same flow on swecyc_calibrator for four columns, one run | calibrator_route and its four slacks | 1,842 s |
+| convert | swecyc_adc with the column logic (one sequencer, one calibrator) in d_cosim: calibration, seventeen DC levels, power; 230 us at trtol 1 | dc_linearity_typical, dc_linearity, power, radix_error, zero_after_overload, overload_recovery | 603 s |
+| calibrate | the forced pair and five levels, three mismatch samples at tt; 110 us at trtol 1, the radix from the calibrator's twin over the forced trits | radix_error_mismatch | about 300 s a sample |
+| settle | full-scale, d = 0 and near-zero residue steps in amplify and hold, gear integration | residue_settling | 56 s |
+| loop | loop gain in amplify, hold and common mode (Middlebrook) | pm_amplify, pm_hold, pm_common_mode | 28 s |
+| startup | supply ramp from 0 V with clocks running | startup | 26 s |
+| offset | zero input loaded, held and amplified, 20 mismatch samples at tt, KLU | offset, offset_spread | about 19 s a sample |
+| comparator | both comparators' thresholds and decision time, 20 mismatch samples at tt | comparator_threshold, comparator_decision | 11 s |
+| clkgen | phases and strobe, loaded by the switches and comparators | nonoverlap, early_lead | 16 s |
+| switches | on-resistance over the passed level, the load phase's resets included | switch_time_constant | 24 s |
+| model | block benches (capacitors, OTA transfer, loop, noise, comparators, the strobe's kick) at the corner, the transistors' converged residue transfer, then the model's 4096-point tone | sndr, sndr_stretch, model_match | 183 to 206 s |
+| model_mismatch | block benches of one mismatch sample with the kick bench (5 warm-up cycles at tt), then the model's DNL by bisection, 40 samples at tt | dnl, missing_codes | 35 to 48 s a sample |
+| logic_bench | four columns on one calibrator in Icarus against the model's vectors, one run | logic_bench | 3 s |
+| logic_reset | reset of the sequencer and the calibrator in Icarus, bit by bit, one run | logic_reset | 1 s |
+| logic_flow | the stock OpenROAD flow on swecyc_sequencer (sky130hd, slow and fast corners), one run | flow_route, the four slacks, sequencer_area | 200 s |
+| calibrator_flow | the same flow on swecyc_calibrator for four columns, one run | calibrator_route and its four slacks | 806 s |
 
 The planted faults rerun their rows: fault_circuit (early_lead, clkgen at
 each corner), fault_circuit_model (sndr, model at each corner), fault_logic
 (logic_bench), and in `signoff/core.toml` the layout fault (LVS).
 
-The whole `.ci/run` in a fresh clone on 2026-12-22 (the second that day),
-with an empty HOME, took 78 minutes of wall time on 8 cores and 342 minutes
-of one thread (user plus sys of its process tree, read by `time`), down from
-494 minutes in the first run that day but still over the 200-minute budget;
-it stands in `signoff/pending` as `ci_cpu_time`. Of it, model_mismatch's 40
-samples printed 75 minutes, the model at five corners and again for its
-planted fault 59, and the two flows 37; the other 171 minutes are mostly
-convert at five corners and calibrate in three samples. The load inflates
-CPU time: the kick bench alone took 79 s, two at once 79 and 90 s, and eight
-at once 124 to 133 s (2026-12-22).
+The whole `.ci/run` in a fresh clone on 2026-12-22 (the third that day), with
+an empty HOME, took 41 minutes of wall time on 8 cores and 168 minutes of one
+thread (user plus sys of its process tree, read by `time`: 168.3 minutes),
+within the 200-minute budget, while two converged convert runs shared the
+machine. Of it, the model at five corners and again for its planted fault
+printed 30.6 minutes, model_mismatch's 40 samples 28.1 and the two flows
+16.8; the other 92.8 minutes are mostly convert at five corners and calibrate
+in three samples.
+The margin rests on the host: the second run of 2026-12-22, on the host of
+the earlier runs and with convert at 160 us, took 342 minutes. The load
+inflates CPU time: on that host the kick bench alone took 79 s, two at once
+79 and 90 s, and eight at once 124 to 133 s.
 
 ## Use
 
@@ -172,8 +185,9 @@ the calibrator's bit-true twin finds over the forced trits.
 prints SNDR, SFDR and ENOB and draws the spectrum into `build/`. `make power
 CORNER=tt` gives the power by block, outside CI, and `make flow` runs the
 stock OpenROAD flow on the sequencer and on the calibrator into `build/flow`
-(about 42 minutes of one thread). `make datasheet-plots` redraws
-the datasheet's curves from the last `make test`.
+(about 17 minutes of one thread, as the third fresh-clone run of 2026-12-22
+printed it). `make datasheet-plots` redraws the datasheet's curves from the
+last `make test`.
 `signoff sim signoff/swecyc.toml BENCH --corner CORNER` runs one bench at one
 corner. `make layout lvs pex` draws the core in Magic, matches it against its
 leaves in netgen and simulates its extraction again; `make layout-png` redraws
