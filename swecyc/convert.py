@@ -14,7 +14,6 @@ EIGHT = 8
 # last ten levels' must (from the last of the eight on)
 LEVELS = 17
 CHECKED_LEVELS = 10
-FULL_SCALE = 0.70
 RADIX_AGREEMENT = 0.0005
 FORCED_LENGTH = 16
 
@@ -175,13 +174,13 @@ def normal_gain(levels, held, first, trits):
 
 
 def overload_recovery(inputs, codes):
-    """Worst code change of an in-range level converted right after an input beyond full scale.
+    """Worst code change of an in-range level converted right after an input beyond full scale (Vref).
 
     Each such input lies between two conversions of the same level; the one before it is the reference.
     """
     changes = []
     for index, value in enumerate(inputs):
-        if abs(value) <= FULL_SCALE:
+        if abs(value) <= measure.VREF:
             continue
         if not 0 < index < len(inputs) - 1 or inputs[index - 1] != inputs[index + 1]:
             raise MeasureError(f"level {index + 1} at {value} V lies between no two conversions of one level")
